@@ -12,7 +12,7 @@ SETUP   := $(BUILD)/.setup
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup logic pytest ramp bench block signoff test clean
+.PHONY: all setup logic pytest ramp bench block speed speed_check signoff test clean
 
 all: logic
 
@@ -50,6 +50,40 @@ bench: $(SETUP) $(LOGIC)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
+# Simulation cost
+# -----------------------------------------------------------------------------
+# speed is a benchmark, not a test: a slice of the ramp deck at tt (power-on,
+# wake-up and ten conversions, 28 clock cycles) at 10 MHz and at 20 MHz.
+# speed_check runs a 20-sample slice at 10 MHz, tt and ss_hot, with the
+# deck's settings and again at reltol 1e-4 without xtrtol, and compares
+# every stage's residue at the end of amplification. signoff sim exits non-zero
+# while rows are open, so its status is ignored here and the records are
+# checked instead.
+SLICE_RUNS = $(BUILD)/speed/spec/ramp
+CHECK_RUNS = $(BUILD)/speed_check
+
+speed: $(SETUP) $(LOGIC)
+	@echo "speed: two ramp slices at tt, about 10 CPU minutes"
+	-signoff sim $(CONFIG) ramp --corner tt --at samples=10 --out $(BUILD)/speed > $(BUILD)/speed.log 2>&1
+	@for run in $(SLICE_RUNS)/*/; do echo "$$run"; $(PYTHON) -m measure.speed cost $$run || exit 1; done
+
+speed_check: $(SETUP) $(LOGIC)
+	@echo "speed_check: four ramp slices at 10 MHz, tt and ss_hot, about an hour on four cores"
+	-signoff sim $(CONFIG) ramp --corner tt,ss_hot --at samples=20 --at fclk=1e7 \
+	    --out $(CHECK_RUNS)/deck > $(BUILD)/speed_check_deck.log 2>&1 & \
+	signoff sim $(CONFIG) ramp --corner tt,ss_hot --at samples=20 --at fclk=1e7 \
+	    --at reltol_tran=1e-4 --at xtrtol_tran=0 --out $(CHECK_RUNS)/tight > $(BUILD)/speed_check_tight.log 2>&1; \
+	wait
+	@for corner in tt ss_hot; do \
+	    run=$$(ls -d $(CHECK_RUNS)/deck/spec/ramp/$${corner}_fclk_*/); \
+	    tight=$$(ls -d $(CHECK_RUNS)/tight/spec/ramp/$${corner}_fclk_*/); \
+	    echo "$$corner: deck settings, then reltol 1e-4 without xtrtol"; \
+	    $(PYTHON) -m measure.speed cost $$run || exit 1; \
+	    $(PYTHON) -m measure.speed cost $$tight || exit 1; \
+	    $(PYTHON) -m measure.speed compare $$run $$tight || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
 
@@ -68,5 +102,49 @@ clean:
 # Block benches
 # -----------------------------------------------------------------------------
 
+BLOCKS    := signoff/blocks.toml
+CROSSINGS := benches/blocks/crossings.toml
+CROSSING_BENCHES := opamp_ac bootswitch_ron mdac_switches comparator_dec \
+                    ladder_step bias_wake bias_split_zout phasegen_timing
+CROSSING_CORNERS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs
+
+.PHONY: crossings mismatch_ramp
+
 block:
-	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER) --out $(BUILD)/block/$(BENCH)_$(CORNER)
+
+# Mismatch rows are left out here, so that each bench runs once a corner.
+crossings:
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j 2 --out $(BUILD)/crossings
+
+# -----------------------------------------------------------------------------
+# Converter with mismatch
+# -----------------------------------------------------------------------------
+# The ramp rows hold no samples of their own, so the tt ramp runs once
+# without mismatch and then with seeds 1 and 2. fclk is pinned to 10 MHz so
+# that the 20 MHz row adds no run of its own.
+
+mismatch_ramp: $(SETUP) $(LOGIC)
+	signoff sim $(CONFIG) ramp --corner tt --samples 2 --at fclk=1e7 -j 2 \
+	    --out $(BUILD)/mismatch_ramp
+
+# -----------------------------------------------------------------------------
+# Stage layout
+# -----------------------------------------------------------------------------
+# layout writes build/gds/stage.gds and build/gds/mdac_array.gds, and
+# layout_png the two pictures in doc/. stage_signoff needs the GDS, so it
+# builds it first.
+
+GDS := $(BUILD)/gds
+
+.PHONY: layout layout_png stage_signoff
+
+layout: $(SETUP)
+	$(PYTHON) layout/stage.py $(GDS)
+
+layout_png: layout
+	$(PYTHON) layout/plot.py $(GDS) doc
+
+stage_signoff: layout
+	signoff run signoff/stage.toml

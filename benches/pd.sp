@@ -29,6 +29,7 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 
 .control
 run
+rusage all
 meas tran idd_run avg i(Vdda) from=0.5u to=1u
 meas tran idd_stop avg i(Vdda) from=1.5u to=2u
 let idd_ua = -idd_run * 1e6

@@ -48,17 +48,37 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 +    DH1 DH2 DH3 DH4 DH5 DH6 DL1 DL2 DL3 DL4 DL5 DL6 DF1 DF2 DF3 CLKD PDS
 +    adc_core
 
-.save v(CLK) v(vin) v(xadc.ph1e) v(CLKD) v(code) i(Vdda) v(VDDA) v(win_start) v(win_stop)
-* A whole-converter run at reltol 1e-4 costs about 6 CPU minutes a simulated
-* microsecond. 1e-3 halves the timepoints, and codes are judged to 1 LSB
-* (3.1 mV), far above the error it allows.
-.option reltol=1e-3
+* -----------------------------------------------------------------------------
+* Simulator settings
+* -----------------------------------------------------------------------------
+* The bridges and d_cosim make ngspice cut trtol from 7 to 1 for the whole
+* circuit. xtrtol_tran sets it back after the power-on, which runs at
+* trtol 1 because the latches stall the solver while the rail ramps. It is
+* off, because with 7 the 20-sample slices of make speed_check still stopped
+* with 'timestep too small' mid-run, at 3.05 us at tt and 3.5 us at ss_hot.
+.param reltol_tran = 1e-3
+.param xtrtol_tran = 0
+.csparam reltol_tran = {reltol_tran}
+.csparam xtrtol_tran = {xtrtol_tran}
+
+.save v(CLK) v(vin) v(xadc.ph1e) v(xadc.ph1) v(xadc.ph2) v(CLKD) v(code)
++     i(Vdda) v(VDDA) v(win_start) v(win_stop)
++     v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n)
++     v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(xadc.r6p) v(xadc.r6n)
 .tran 1n {tstop} 0 2n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
+option reltol = $&reltol_tran
+stop when time > 90n
 run
+if xtrtol_tran > 0
+  set xtrtol = $&xtrtol_tran
+end
+delete all
+resume
+rusage all
 let from = v(win_start)[0]
 let to = v(win_stop)[0]
 meas tran idd_avg avg i(Vdda) from=$&from to=$&to
@@ -71,5 +91,14 @@ let clkd = v(CLKD)
 let code = v(code)
 let vin = v(vin)
 wrdata ramp.txt clk vin ph1e clkd code
+let ph1 = v(xadc.ph1)
+let ph2 = v(xadc.ph2)
+let res1 = v(xadc.r1p) - v(xadc.r1n)
+let res2 = v(xadc.r2p) - v(xadc.r2n)
+let res3 = v(xadc.r3p) - v(xadc.r3n)
+let res4 = v(xadc.r4p) - v(xadc.r4n)
+let res5 = v(xadc.r5p) - v(xadc.r5n)
+let res6 = v(xadc.r6p) - v(xadc.r6n)
+wrdata residues.txt ph1 ph2 res1 res2 res3 res4 res5 res6
 .endc
 .end

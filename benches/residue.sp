@@ -81,6 +81,7 @@ Cibd IB6 0 10f
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let clk = v(CLK)
 let ph1e = v(PH1E)
 let ph2 = v(PH2)

@@ -39,7 +39,7 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 +    DH1 DH2 DH3 DH4 DH5 DH6 DL1 DL2 DL3 DL4 DL5 DL6 DF1 DF2 DF3 CLKD PDS
 +    adc_core
 
-.save v(PD) v(CLKD) v(code)
+.save v(PD) v(CLKD) v(code) v(VALID)
 * A whole-converter run at reltol 1e-4 costs about 6 CPU minutes a simulated
 * microsecond. 1e-3 halves the timepoints, and codes are judged to 1 LSB
 * (3.1 mV), far above the error it allows.
@@ -53,6 +53,7 @@ run
 let pd = v(PD)
 let clkd = v(CLKD)
 let code = v(code)
-wrdata wake.txt pd clkd code
+let valid = v(VALID)
+wrdata wake.txt pd clkd code valid
 .endc
 .end

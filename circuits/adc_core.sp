@@ -30,8 +30,8 @@ Xs5 VDDA VSSA R4P R4N R5P R5N VREFP VREFN VCM T65 T55
 +   PH1 PH1B PH1E PH1EB PH2 PH2B PD PDB PRESET PRESETB IB5 DH5 DL5 stage
 Xs6 VDDA VSSA R5P R5N R6P R6N VREFP VREFN VCM T65 T55
 +   PH2 PH2B PH2E PH2EB PH1 PH1B PD PDB PRESET PRESETB IB6 DH6 DL6 stage
-Xflash VDDA VSSA R6P R6N VREFP VREFN VCM T50 T60 T70
-+      PH1 PH1B PH1E PH1EB PH2 PH2B DF1 DF2 DF3 flash
+Xflash VDDA VSSA R6P R6N VCM T50 T60 T70
++      PH1 PH1B PH1E PH1EB PD DF1 DF2 DF3 flash
 
 * Reference and common-mode decoupling
 * Each Cs draws up to 60 fC from a reference at the start of amplification;

@@ -55,8 +55,4 @@ XSCN  VCN  PD   VSSA VSSA sg13_lv_nmos w=1u   l=0.13u ng=1
 XSCM  VCMI PD   VSSA VSSA sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * wiring to the op-amp
-XWBP  VBP  VSSA cparasitic c=10f
-XWCP  VCP  VSSA cparasitic c=10f
-XWCN  VCN  VSSA cparasitic c=10f
-XWCM  VCMI VSSA cparasitic c=10f
 .ends bias

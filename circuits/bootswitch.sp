@@ -18,7 +18,6 @@ XSB    OUTB G    IN   VSSA sg13_lv_nmos w={wsw} l=0.13u ng=2   ; same as XSA
 * Bootstrap capacitor
 * -----------------------------------------------------------------------------
 XCB    BT   BB   cap_cmim w={wcb} l={wcb}                       ; 180 fF, boost about 0.83 VDDA
-XCBB   BB   VSSA cparasitic c={0.05*1.5e-3*wcb*wcb}             ; bottom plate, 5 %
 
 * -----------------------------------------------------------------------------
 * Precharge while off

@@ -2,7 +2,7 @@
 * comparator.sp  StrongARM comparator with reference pair and SR latch
 * =============================================================================
 
-.subckt comparator VDDA VSSA INP INN REFP REFN CLK OUT
+.subckt comparator VDDA VSSA INP INN REFP REFN CLK PD OUT
 
 * -----------------------------------------------------------------------------
 * Clocked tails
@@ -48,10 +48,11 @@ Xbuf_ln sl ol VSSA VSSA sg13_lv_nmos w=0.74u l=0.13u ; equal, state-free load on
 Xbuf_lp sl ol VDDA VDDA sg13_lv_pmos w=0.6u  l=0.25u ; gate area of the cell PMOS, a tenth of its leak
 Xbuf_rn sr or VSSA VSSA sg13_lv_nmos w=0.74u l=0.13u ; as Xbuf_ln
 Xbuf_rp sr or VDDA VDDA sg13_lv_pmos w=0.6u  l=0.25u ; as Xbuf_lp
-Xsr_q  OUT  sr OUTB VDDA VSSA sg13g2_nor2_1 ; holds through reset, drives 20 fF
-Xsr_qb OUTB sl OUT  VDDA VSSA sg13g2_nor2_1 ; as Xsr_q
+* PD clears OUT, so the decisions are defined at power-on and in sleep.
+* Without it the latch has no preferred state while the rail ramps, and
+* ngspice stalls on it at ss_cold.
+Xsr_q  OUT  PD OUTB sr VDDA VSSA sg13g2_nor3_1 ; sr next to the output, PD on the rail side
+Xsr_qb OUTB sl OUT  VDDA VSSA sg13g2_nor2_1    ; holds through reset, drives 20 fF
 
-Xwire_ol ol VSSA cparasitic c=1f ; latch node routing
-Xwire_or or VSSA cparasitic c=1f ; as Xwire_ol
 
 .ends comparator

@@ -27,11 +27,15 @@ Xr8 T75 top VSSA rppd w=1u l=8.86u b=0 ; as Xr1
 * -----------------------------------------------------------------------------
 * Decoupling
 * -----------------------------------------------------------------------------
-* Only the stage taps are decoupled. The bottom plates sit on VSSA, so their
-* parasitic is shorted and not drawn. Their common mode then settles with about
-* 12 ns, while the flash taps sit between them and follow within a few ns.
+* The bottom plates sit on VSSA, so their parasitic is shorted and not
+* drawn. The flash taps T50 and T70 were left bare at first, and the kick of
+* the outer flash comparators moved their thresholds from +-200 mV to
+* +-127 mV at the decision. T60 feeds both inputs of its comparator, so its
+* kick is common mode and it stays bare.
 Xdec55 T55 VSSA cap_cmim w=31.6u l=31.6u ; 1.5 pF, holds the kick of six comparators
 Xdec65 T65 VSSA cap_cmim w=31.6u l=31.6u ; as Xdec55
+Xdec50 T50 VSSA cap_cmim w=31.6u l=31.6u ; as Xdec55, for one flash comparator
+Xdec70 T70 VSSA cap_cmim w=31.6u l=31.6u ; as Xdec50
 
 * -----------------------------------------------------------------------------
 * Wiring

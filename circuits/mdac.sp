@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt mdac VDDA VSSA INP INN SUMP SUMN OUTP OUTN VREFP VREFN VCMI
-+ PHS PHSB PHSE PHSEB PHA PHAB DH DL
++ PHS PHSB PHSE PHA PHAB DH DL
 
 * -----------------------------------------------------------------------------
 * Capacitor array
@@ -17,23 +17,17 @@ XDM2   VSSA VSSA cap_cmim w=10u l=10u                           ; array dummy
 XDM3   VSSA VSSA cap_cmim w=10u l=10u                           ; array dummy
 XDM4   VSSA VSSA cap_cmim w=10u l=10u                           ; array dummy
 
-XPSP   BSP  VSSA cparasitic c=7.5f                              ; bottom plate, 5 %
-XPFP   BFP  VSSA cparasitic c=7.5f                              ; bottom plate, 5 %
-XPSN   BSN  VSSA cparasitic c=7.5f                              ; bottom plate, 5 %
-XPFN   BFN  VSSA cparasitic c=7.5f                              ; bottom plate, 5 %
-XWSP   SUMP VSSA cparasitic c=3f                                ; summing node wiring
-XWSN   SUMN VSSA cparasitic c=3f                                ; summing node wiring
-XWOP   OUTP VSSA cparasitic c=5f                                ; flip switch wiring
-XWON   OUTN VSSA cparasitic c=5f                                ; flip switch wiring
 
 * -----------------------------------------------------------------------------
 * Sampling
 * -----------------------------------------------------------------------------
-* The top plates open on PHSE, ahead of the bottom plates.  Both top-plate
-* switches hang on one bootstrap, so their charge injection matches.
+* The top plates open on PHSE, ahead of the bottom plates. They sit at VCMI,
+* so plain NMOS switches see a fixed gate drive and inject the same charge
+* on both sides whatever the input.
 XBIP   VDDA VSSA INP  BSP  BFP  PHS  PHSB  bootswitch wsw=6u   wcb=11u  ; ron <= 400 ohm
 XBIN   VDDA VSSA INN  BSN  BFN  PHS  PHSB  bootswitch wsw=6u   wcb=11u  ; ron <= 400 ohm
-XBTP   VDDA VSSA VCMI SUMP SUMN PHSE PHSEB bootswitch wsw=1.5u wcb=8u   ; top plates, about 1 kohm
+XTPP   SUMP PHSE VCMI VSSA sg13_lv_nmos w=2u l=0.13u ng=2       ; 0.8 V of Vgs at VCMI, about 1 kohm at ss_cold
+XTPN   SUMN PHSE VCMI VSSA sg13_lv_nmos w=2u l=0.13u ng=2       ; matched to XTPP
 
 * Holds the op-amp outputs together while the loop is open.
 XSON   OUTP PHS  OUTN VSSA sg13_lv_nmos w=1u l=0.5u            ; long L for low threshold at 0.6 V
@@ -100,7 +94,6 @@ XSNN   BSN  GNN  VREFN VSSA sg13_lv_nmos w=6u l=0.13u ng=2     ; as XSPN
 * the plates near 0.6 V the gate drive is VDDA + 0.2 V at most.
 XSZ    BSP  ZG   BSN  VSSA sg13_lv_nmos w=3u l=0.13u ng=2      ; 1 kohm at 0.8 V, ss_cold
 XZCB   ZT   ZBB  cap_cmim w=9u l=9u                             ; 120 fF, boost about 0.85 VDDA
-XZCP   ZBB  VSSA cparasitic c=6.1f                              ; bottom plate, 5 %
 XZMCB  ZBB  ZB   VSSA VSSA sg13_lv_nmos w=1u l=0.13u           ; bottom plate to VSSA
 XZMCT  VDDA ZG   ZT   ZT   sg13_lv_pmos w=2u l=0.13u           ; top plate to VDDA
 XZMTG  ZG   ZX   ZT   ZT   sg13_lv_pmos w=2u l=0.25u           ; top plate onto ZG, long L cuts its off-state leak

@@ -73,13 +73,6 @@ XIP   INP  PRESET VCMI VSSA sg13_lv_nmos w=0.5u  l=0.13u ng=1   ; small, sits on
 XIN   INN  PRESET VCMI VSSA sg13_lv_nmos w=0.5u  l=0.13u ng=1   ; matched to XIP
 
 * wiring
-XWSN  SN   VSSA cparasitic c=3f
-XWSP  SP   VSSA cparasitic c=3f
-XWLG  LG   VSSA cparasitic c=5f
-XWGN1 GN1  VSSA cparasitic c=2f
-XWGN2 GN2  VSSA cparasitic c=2f
-XWGP1 GP1  VSSA cparasitic c=2f
-XWGP2 GP2  VSSA cparasitic c=2f
 .ends opamp_core
 
 * -----------------------------------------------------------------------------
@@ -95,16 +88,10 @@ XWGP2 GP2  VSSA cparasitic c=2f
 * coupling capacitors
 XCCP  OUTP LG     cap_cmim w=4.1u l=4.1u                        ; 25 fF, small next to 0.5 pF load
 XCCN  OUTN LG     cap_cmim w=4.1u l=4.1u                        ; matched to XCCP
-XBCP  OUTP VSSA   cparasitic c=1.3f
-XBCN  OUTN VSSA   cparasitic c=1.3f
-XWOP  OUTP VSSA   cparasitic c=5f                                ; output wiring inside the block
-XWON  OUTN VSSA   cparasitic c=5f
 
 * refresh capacitors
 XCRP  RTP  RBP    cap_cmim w=4.1u l=4.1u                        ; Cr = Cc, halves the CM error each cycle
 XCRN  RTN  RBN    cap_cmim w=4.1u l=4.1u                        ; matched to XCRP
-XBRP  RTP  VSSA   cparasitic c=1.3f
-XBRN  RTN  VSSA   cparasitic c=1.3f
 
 * refresh switches, on while PHA is low
 XR1N  RTP  PHAB   VCM  VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -62,18 +62,22 @@ Xe2     e2     n2 PH2B    VDDA VSSA sg13g2_nor2_1          ; as Xe1
 * Inverting drivers only, since a buffer leaves a second PMOS off in sleep.
 * PH1 and PH2 are low in sleep, so their PMOS is the largest leak of the
 * block and is sized for a 0.45 ns rise at ss_hot and no more. PH1EB and
-* PH2EB wait for their early phase to fall, so the bootstrapped top-plate
-* switches never see ON and ONB high together.
+* PH2EB wait for their early phase to fall, so the flash's bootstrapped
+* top-plate switch never sees ON and ONB high together. They also clock the
+* comparators, which must decide while the previous stage still holds its
+* residue in closed loop.
 Xph1p   PH1    d1n VDDA VDDA sg13_lv_pmos w=7.7u l=0.13u ng=6 ; 0.3 pF with routing, 0.45 ns rise
 Xph1n   PH1    d1n VSSA VSSA sg13_lv_nmos w=4.4u l=0.13u ng=4 ; on in sleep
 Xph1b   PH1B   d1  VDDA VSSA sg13g2_inv_8                  ; 0.3 pF with routing
 Xph1e   PH1E   e1  VDDA VSSA sg13g2_buf_1                  ; 40 fF
-Xph1eb  PH1EB  e1 PH1E VDDA VSSA sg13g2_nor2_2             ; 20 fF, rises only after PH1E falls
+Xph1eo  eo1    e1 PH1E VDDA VSSA sg13g2_or2_1              ; PH1EB rises only after PH1E falls
+Xph1eb  PH1EB  eo1    VDDA VSSA sg13g2_inv_8               ; clocks nine comparators, 0.2 pF
 Xph2p   PH2    d2n VDDA VDDA sg13_lv_pmos w=7.7u l=0.13u ng=6 ; as Xph1p
 Xph2n   PH2    d2n VSSA VSSA sg13_lv_nmos w=4.4u l=0.13u ng=4 ; as Xph1n
 Xph2b   PH2B   d2  VDDA VSSA sg13g2_inv_8                  ; as Xph1b
 Xph2e   PH2E   e2  VDDA VSSA sg13g2_buf_1                  ; 40 fF
-Xph2eb  PH2EB  e2 PH2E VDDA VSSA sg13g2_nor2_2             ; as Xph1eb
+Xph2eo  eo2    e2 PH2E VDDA VSSA sg13g2_or2_1              ; as Xph1eo
+Xph2eb  PH2EB  eo2    VDDA VSSA sg13g2_inv_8               ; clocks six comparators
 
 * -----------------------------------------------------------------------------
 * Wiring
@@ -84,9 +88,9 @@ Xwph1b  PH1B   VSSA cparasitic c=60f
 Xwph2   PH2    VSSA cparasitic c=60f
 Xwph2b  PH2B   VSSA cparasitic c=60f
 Xwph1e  PH1E   VSSA cparasitic c=8f
-Xwph1eb PH1EB  VSSA cparasitic c=4f
+Xwph1eb PH1EB  VSSA cparasitic c=40f
 Xwph2e  PH2E   VSSA cparasitic c=8f
-Xwph2eb PH2EB  VSSA cparasitic c=4f
+Xwph2eb PH2EB  VSSA cparasitic c=30f
 Xwpdb   PDB    VSSA cparasitic c=100f
 Xwpre   PRESET VSSA cparasitic c=20f
 Xwpreb  PRESETB VSSA cparasitic c=35f

@@ -10,7 +10,7 @@ Xbias  VDDA VSSA IBIAS PD PDB VCMI VCN VCP VBP bias
 
 * Switched capacitors and DAC
 Xmdac  VDDA VSSA INP INN SUMP SUMN OUTP OUTN VREFP VREFN VCMI
-+      PHS PHSB PHSE PHSEB PHA PHAB DH DL mdac
++      PHS PHSB PHSE PHA PHAB DH DL mdac
 
 * Op-amp
 * SUMP feeds the inverting input, which closes the loop through Cf.
@@ -18,7 +18,11 @@ Xamp   VDDA VSSA SUMN SUMP OUTP OUTN VCM PHS PHSB PHA PHAB PRESET PRESETB PDB
 +      VCMI VCN VCP VBP opamp
 
 * Sub-ADC at +Vr/4 and -Vr/4
-Xcmph  VDDA VSSA INP INN TAPH TAPL PHSB DH comparator
-Xcmpl  VDDA VSSA INP INN TAPL TAPH PHSB DL comparator
+* The comparators fire as the early phase falls, together with the top
+* plates. On PHSB they raced the previous stage's output, which collapses
+* once its flip switch opens, and decided wrongly by more than the
+* redundancy.
+Xcmph  VDDA VSSA INP INN TAPH TAPL PHSEB PD DH comparator
+Xcmpl  VDDA VSSA INP INN TAPL TAPH PHSEB PD DL comparator
 
 .ends stage

@@ -130,6 +130,38 @@ and the fix that was applied. Entries are grouped by block.
    read 13 mV off at the decision. With CLK = PHSB both groups evaluate in
    the gap, and their kicks cancel to about 0.5 mV.
 
+3.5 Hold latch undefined at power-on and in sleep
+   The NOR hold latch had no preferred state while the rail ramped, and
+   with trtol 7 the solver stalled on it at ss_cold (a deck without the
+   bridges reported 'trouble with node dh1'). PD now enters the latch
+   through a NOR3 and clears OUT, so every decision is low in sleep and the
+   DAC decode sees a defined code. This alone did not cure the stall: with
+   the NOR3 in place and xtrtol 7 from time zero, the tt slice stopped
+   9 ns into the power-on instead, again at dh1 (see 5.6).
+
+3.6 Comparators racing the previous stage's output
+   Once the stages lost their estimated wire loads, a 10-sample tt ramp slice
+   gave codes 4 LSB off at -0.311 V (run in a copy of the tree with
+   `signoff sim signoff/adc.toml ramp --corner tt --at samples=10`). Every
+   stage's residue was read at the end of its amplification, and stage 2 had
+   taken the middle DAC level for an input of -224 mV. The comparators fired
+   on PHSB, which rises as the previous stage's flip switch opens. Its output
+   then leaves closed loop and collapsed from -224 mV to -130 mV within
+   0.4 ns, while the StrongARM was still integrating. The same slice with the
+   old comparator, and without xtrtol, failed the same way, and with the wire
+   loads put back only the +0.4 V sample failed, so the margin had always
+   been thin. The comparators now fire on PHSEB, which rises as the top
+   plates open, while the previous stage still holds its residue. PHSEB is
+   driven by an OR2 and an inverter of eight for the larger load. The same
+   slice then put every stage's input inside the redundancy and the worst
+   code 1 LSB off, at +0.4 V.
+
+3.7 Flash thresholds moved by kickback
+   The flash taps T50 and T70 had no decoupling, and the kick of the outer
+   flash comparators moved their thresholds from +-200 mV to +-127 mV at the
+   decision (comparator_thresholds bench at tt). They now have 1.5 pF each,
+   as the stage taps have.
+
 4. Phase generator
 ------------------
 
@@ -205,6 +237,56 @@ and the fix that was applied. Entries are grouped by block.
    minutes a simulated microsecond at reltol 1e-4, 70% of it in the phase
    generator. The leaner phase generator and reltol 1e-3 in the
    whole-converter decks bring a 12 us ramp to about half an hour.
+
+5.6 Stalls with xtrtol
+   xtrtol 7 undoes the trtol cut that ngspice makes for the bridges and
+   d_cosim, but with it every power-on stalled at some corner with
+   'timestep too small' while the rail ramped, where the latches resolve in
+   weak inversion. The ramp deck was changed to run the power-on at trtol 1,
+   stop at 90 ns (asleep, before PD falls), set xtrtol and resume. A
+   breakpoint must be deleted before the resume, or the run stops again at
+   once. On a 600 ns slice at tt this took 922 accepted timepoints and
+   105 CPU seconds, against 1,516 and 172 s without xtrtol, and xtrtol 12
+   stopped at 150 ns. The 20-sample slices of make speed_check then stopped
+   mid-run as well, at 3.05 us at tt and at 3.5 us at ss_hot, so xtrtol is
+   left off (xtrtol_tran = 0) and the deck keeps the parameter for further
+   trials. A whole-converter bench that stops fails its rows, so no setting
+   that stalls at any corner can be kept.
+
+5.7 Flash dummy heavier than its job
+   The dummy seventh stage in front of the flash was a whole MDAC with its
+   DAC decode, flip switches and middle-switch bootstrap, about 80 devices
+   more than the input network that stage 6 drives. It is now the two
+   bootstrapped input switches, Cs and Cf of each side and the top-plate
+   switch. The bottom plates hold their sample between PH1 pulses, so each
+   sample still draws a charge of the size a real stage draws.
+
+5.8 Bootstrapped top-plate switch
+   The top plates sit at VCMI (0.23 V to 0.33 V), where an NMOS with its
+   gate at VDDA has about 0.8 V of drive at ss_cold. The bootstrap of eleven
+   devices in each MDAC was replaced by two plain NMOS, whose channel charge
+   does not depend on the input because VCMI is fixed.
+
+5.9 Gain error and nonlinearity of the ramp
+   The ramp codes carried a gain 0.35% to 0.44% above the ideal quantiser
+   and about half an LSB of nonlinearity. Every stage's residue is now saved
+   by the ramp deck, and each stage's error was fitted against its own input
+   as e = a x + b (d - 1) + c. On a full tt ramp (100 samples) stages 1 to 4
+   gave a from -0.24% to -0.29% of the ideal gain of 2, b from 2.4 mV to
+   2.5 mV and a fit residual under 0.06 mV, so each stage is linear. The
+   converter's errors came from three sources.
+
+   - The reference. b is a DAC level 2.5 mV short of 0.4 V, and 2 mV of it
+     is the ladder's 20 uA through each 50 ohm reference source. It scales
+     every stage alike, so it is a gain error of about +0.6% (0.8 LSB at the
+     ends of the range). It is not mended: a ladder of higher resistance
+     misses the ladder's settling and kick budgets, and cancelling the
+     current needs a tracking current source. It stays in the pending list.
+   - The interstage gain, 2 (1 - 0.0012) to 2 (1 - 0.0018). It makes a
+     sawtooth of about 0.1 LSB at each stage-1 decision and less at the later
+     stages, within the residue budget.
+   - Wrong decisions. The comparators raced the previous stage's output
+     (3.6), and the flash thresholds sat at +-127 mV (3.7). Both are mended.
 
 6. Sleep current
 ----------------

@@ -8,6 +8,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from measure.record import RecordError
+from measure.speed import read_usage
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 ROWS = [
@@ -20,17 +23,22 @@ ROWS = [
     ("residue_error", "residue", "Residue error 45 ns into amplification", "%FS", "at most 0.3"),
     ("phase_margin", "loop", "Differential loop phase margin", "deg", "at least 60"),
     ("cm_phase_margin", "loop", "Common-mode loop phase margin", "deg", "at least 60"),
+    ("boost_phase_margin", "loop", "Cascode boost loop phase margin", "deg", "at least 60"),
+    ("bias_startup", "startup", "Bias start-up to 1% of final", "us", "at most 1.0"),
 ]
+
+BENCHES = ["ramp", "wake", "pd", "residue", "loop", "startup"]
 
 
 def run_minutes(spec_folder, bench):
-    """Wall minutes of each run of a bench, one run to a core, keyed by the
-    run folder's name."""
+    """CPU minutes of each run of a bench from ngspice's rusage, keyed by the
+    run folder's name. A run whose log has no rusage figure is left out."""
     minutes = {}
     for folder in sorted((spec_folder / bench).glob("*")):
-        deck, log = folder / "run.sp", folder / "run.log"
-        if deck.is_file() and log.is_file():
-            minutes[folder.name] = (log.stat().st_mtime - deck.stat().st_mtime) / 60
+        try:
+            minutes[folder.name] = read_usage(folder / "run.log")["cpu_s"] / 60
+        except RecordError:
+            continue
     return minutes
 
 
@@ -68,7 +76,8 @@ def main(argv=None):
     print()
     print("| Bench | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
-    for bench in ["ramp", "wake", "pd", "residue", "loop"]:
+    total = 0.0
+    for bench in BENCHES:
         minutes = run_minutes(out / "spec", bench)
         cells = []
         for corner in CORNERS:
@@ -79,6 +88,9 @@ def main(argv=None):
                 runs.append(f"{minutes[f'{corner}_fclk_20000000.0']:.1f} at 20 MHz")
             cells.append(", ".join(runs))
         print(f"| {bench} | " + " | ".join(cells) + " |")
+        total += sum(minutes.values())
+    print()
+    print(f"CPU minutes of these runs in all: {total:.0f}")
     return 0
 
 

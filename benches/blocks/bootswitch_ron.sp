@@ -277,6 +277,9 @@ if b_mdn > vmax_nbulk_v
   let vmax_nbulk_v = b_mdn
 end
 echo "vmax_stress_v = $&vmax_stress_v"
+meas tran vsup find v(vdda) at=1n
+let stress_margin_mv = (vsup + 0.1 - vmax_stress_v) * 1000
+echo "stress_margin_mv = $&stress_margin_mv"
 echo "vmax_nbulk_v = $&vmax_nbulk_v"
 .endc
 .end

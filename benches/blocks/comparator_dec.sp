@@ -30,7 +30,7 @@ Vin  inn_s 0 pwl(0 0.555 110n 0.555 110.2n 0.545 210n 0.545 210.2n 0.555)
 Rip  inp_s inp 200
 Rin  inn_s inn 200
 
-Xdut vdda 0 inp inn refp refn clk out comparator
+Xdut vdda 0 inp inn refp refn clk 0 out comparator
 Cout out 0 20f
 
 .tran 50p 2300n

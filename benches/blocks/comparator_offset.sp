@@ -27,7 +27,7 @@ Vin  inn_s 0 pwl(0 0.58 20n 0.58 1220n 0.52 1240n 0.52 2440n 0.58)
 Rip  inp_s inp 200
 Rin  inn_s inn 200
 
-Xdut vdda 0 inp inn refp refn clk out comparator
+Xdut vdda 0 inp inn refp refn clk 0 out comparator
 Cout out 0 20f
 
 .tran 50p 2440n

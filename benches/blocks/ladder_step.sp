@@ -38,20 +38,20 @@ Vhi  hi_s 0 0.65
 Vlo  lo_s 0 0.55
 Rhi  hi_s in_hi 200
 Rlo  lo_s in_lo 200
-Xdh1 vdda 0 in_hi in_lo t65 t55 cka dh1 comparator
-Xdl1 vdda 0 in_hi in_lo t55 t65 cka dl1 comparator
-Xdh2 vdda 0 in_hi in_lo t65 t55 ckb dh2 comparator
-Xdl2 vdda 0 in_hi in_lo t55 t65 ckb dl2 comparator
-Xdh3 vdda 0 in_lo in_hi t65 t55 cka dh3 comparator
-Xdl3 vdda 0 in_lo in_hi t55 t65 cka dl3 comparator
-Xdh4 vdda 0 in_hi in_lo t65 t55 ckb dh4 comparator
-Xdl4 vdda 0 in_hi in_lo t55 t65 ckb dl4 comparator
-Xdh5 vdda 0 in_hi in_lo t65 t55 cka dh5 comparator
-Xdl5 vdda 0 in_hi in_lo t55 t65 cka dl5 comparator
-Xdh6 vdda 0 in_lo in_hi t65 t55 ckb dh6 comparator
-Xdl6 vdda 0 in_lo in_hi t55 t65 ckb dl6 comparator
+Xdh1 vdda 0 in_hi in_lo t65 t55 cka pd dh1 comparator
+Xdl1 vdda 0 in_hi in_lo t55 t65 cka pd dl1 comparator
+Xdh2 vdda 0 in_hi in_lo t65 t55 ckb pd dh2 comparator
+Xdl2 vdda 0 in_hi in_lo t55 t65 ckb pd dl2 comparator
+Xdh3 vdda 0 in_lo in_hi t65 t55 cka pd dh3 comparator
+Xdl3 vdda 0 in_lo in_hi t55 t65 cka pd dl3 comparator
+Xdh4 vdda 0 in_hi in_lo t65 t55 ckb pd dh4 comparator
+Xdl4 vdda 0 in_hi in_lo t55 t65 ckb pd dl4 comparator
+Xdh5 vdda 0 in_hi in_lo t65 t55 cka pd dh5 comparator
+Xdl5 vdda 0 in_hi in_lo t55 t65 cka pd dl5 comparator
+Xdh6 vdda 0 in_lo in_hi t65 t55 ckb pd dh6 comparator
+Xdl6 vdda 0 in_lo in_hi t55 t65 ckb pd dl6 comparator
 
-.tran 50p 800n
+.tran 0.5n 800n
 .option method=gear reltol=1e-4
 
 .control

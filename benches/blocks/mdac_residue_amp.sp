@@ -68,7 +68,7 @@ XDdl   dl    dlb    vdda 0 sg13g2_inv_1
 * Device under test
 * -----------------------------------------------------------------------------
 Xdut   vdda 0 inp inn sump sumn outp outn vrefp vrefn vcmi
-+      phs phsb phse phseb pha phab dh dl mdac
++      phs phsb phse pha phab dh dl mdac
 
 * -----------------------------------------------------------------------------
 * Op-amp and bias

@@ -36,7 +36,7 @@ XDa    pha   phab   vdda 0 sg13g2_inv_4
 * Every plate is held 10 mV from the far side of its switch by an ideal
 * source, so that source's current gives the switch resistance.
 XP     vdda 0 vin vin sump sumn outp outn vrefp vrefn vcmi
-+      phs phsb phse phseb pha phab vdda vdda mdac
++      phs phsb phse pha phab vdda vdda mdac
 Vop    outp  0   {vx}
 Von    outn  0   {vx}
 Vfp    xp.bfp 0  {vx-0.01}
@@ -48,7 +48,7 @@ Vpn    xp.bsn 0  0.41
 * D = -1: M-state reference switches
 * -----------------------------------------------------------------------------
 XM     vdda 0 vin vin sump_m sumn_m outm outm vrefp vrefn vcmi
-+      phs phsb phse phseb pha phab 0 0 mdac
++      phs phsb phse pha phab 0 0 mdac
 Vom    outm  0   0.6
 Vmp    xm.bsp 0  0.41
 Vmn    xm.bsn 0  0.79
@@ -57,7 +57,7 @@ Vmn    xm.bsn 0  0.79
 * D = 0: middle switch
 * -----------------------------------------------------------------------------
 XZ     vdda 0 vin vin sump_z sumn_z outz outz vrefp vrefn vcmi
-+      phs phsb phse phseb pha phab 0 vdda mdac
++      phs phsb phse pha phab 0 vdda mdac
 Voz    outz  0   0.6
 Vzp    xz.bsp 0  {vx}
 Vzn    xz.bsn 0  {vx-0.01}

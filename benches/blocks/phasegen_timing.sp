@@ -39,7 +39,7 @@ Cpreb  presetb 0 120f
 Cclkd  clkd    0 20f
 Cpds   pds     0 20f
 
-.tran 0.1n 2500n
+.tran 0.5n 2500n
 .option method=gear reltol=1e-4
 
 .control

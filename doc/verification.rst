@@ -1,0 +1,682 @@
+.. =============================================================================
+.. verification.rst  block rows, mismatch runs and corner crossings
+.. =============================================================================
+
+Block verification
+==================
+
+1. Configuration
+----------------
+
+Every leaf block of the converter is held to its budget in the architecture
+plan (section 3, Blocks) by its own testbench. These benches run in the
+sign-off configuration ``signoff/blocks.toml``, of kind models, which has no
+locked limits and sets its own corners. CI runs it with ``signoff run`` beside
+the converter's configuration, so a change that breaks a block budget fails
+CI. The rows cover the block runs that the design review names for R3, R4,
+R11, S1 and S2, and the fixed-seed mismatch runs of the comparators, the
+ladder and the stage.
+
+The corners are those of the converter. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 20
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 100 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 100 C
+     - bcs
+
+A row without samples must hold at every corner. A mismatch row draws
+fixed seeds 1 to N from the kit's statistical models at the corners it
+names, so every run of the configuration draws the same samples. Every
+figure in this document was simulated on the schematic. Nothing here comes
+from an extracted layout or from the model.
+
+The figures of sections 2 and 3 come from one run of
+``signoff run signoff/blocks.toml -j 2`` on 2026-12-22, which took
+16.8 CPU minutes (8.6 minutes on two cores). Each figure can be repeated with
+``make block BENCH=name CORNER=corner``.
+
+2. Block rows
+-------------
+
+2.1 Results
+~~~~~~~~~~~
+
+The table gives each row with its limit and its figure at the four corners.
+A figure in bold misses its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 17 11 9 9 9 9 16
+
+   * - Row
+     - Bench
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Covers
+   * - opamp_a0_swing
+     - opamp_ac
+     - >= 58 dB
+     - 67.1
+     - 66.3
+     - 59.1
+     - 63.9
+     - op-amp budget
+   * - opamp_beta_gbw
+     - opamp_ac
+     - >= 53 MHz
+     - 71.6
+     - 74.1
+     - 55.2
+     - 64.0
+     - op-amp budget
+   * - opamp_phase_margin
+     - opamp_ac
+     - >= 65 deg
+     - 85.2
+     - 86.0
+     - 86.5
+     - 85.1
+     - op-amp budget
+   * - opamp_cm_margin
+     - opamp_ac
+     - >= 65 deg
+     - 77.6
+     - 78.4
+     - 78.3
+     - 78.0
+     - S2
+   * - opamp_current
+     - opamp_ac
+     - <= 80 uA
+     - **81.8**
+     - 78.6
+     - **80.1**
+     - **87.0**
+     - op-amp budget
+   * - bootswitch_ron
+     - bootswitch_ron
+     - <= 400 ohm
+     - 222
+     - 364
+     - 349
+     - 184
+     - bootswitch budget
+   * - bootswitch_stress
+     - bootswitch_ron
+     - >= 0 mV
+     - **-43**
+     - **-89**
+     - **-57**
+     - **-12**
+     - R11
+   * - mdac_loop_switches
+     - mdac_switches
+     - <= 1500 ohm
+     - 656
+     - 1285
+     - 1097
+     - 486
+     - R3
+   * - ladder_tau
+     - ladder_step
+     - <= 30 ns
+     - 12.0
+     - 15.4
+     - 14.9
+     - 9.7
+     - R4
+   * - ladder_wake
+     - ladder_step
+     - <= 150 ns
+     - 79.6
+     - 99.3
+     - 98.2
+     - 64.7
+     - R4
+   * - ladder_kick
+     - ladder_step
+     - <= 1 mV
+     - 0.56
+     - 0.52
+     - 0.63
+     - 0.62
+     - R4
+   * - phase_gap_12
+     - phasegen_timing
+     - 0.5 to 3 ns
+     - 1.23
+     - 1.88
+     - 1.82
+     - 0.92
+     - phasegen budget
+   * - phase_gap_21
+     - phasegen_timing
+     - 0.5 to 3 ns
+     - 1.22
+     - 1.88
+     - 1.81
+     - 0.91
+     - phasegen budget
+   * - early_lead_1
+     - phasegen_timing
+     - >= 0.3 ns
+     - 0.64
+     - 0.91
+     - 0.85
+     - 0.47
+     - phasegen budget
+   * - early_lead_2
+     - phasegen_timing
+     - >= 0.3 ns
+     - 0.61
+     - 0.84
+     - 0.79
+     - 0.45
+     - phasegen budget
+   * - pds_release_a
+     - phasegen_timing
+     - 150 to 300 ns
+     - 151.6
+     - 151.9
+     - 151.9
+     - 151.4
+     - S1
+   * - pds_release_b
+     - phasegen_timing
+     - 150 to 300 ns
+     - 249.6
+     - 249.9
+     - 249.9
+     - 249.4
+     - S1
+   * - sleep_phases_low
+     - phasegen_timing
+     - <= 100 mV
+     - 0.001
+     - 0.002
+     - 0.003
+     - 0.008
+     - phasegen budget
+   * - sleep_complements_high
+     - phasegen_timing
+     - <= 100 mV
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.012
+     - phasegen budget
+
+2.2 Notes on the rows
+~~~~~~~~~~~~~~~~~~~~~
+
+The op-amp margins and A0 come from ``opamp_ac``, which breaks the loop at the
+cascode drains with both common-mode paths cut. Its margins are read with the
+outputs at 0 V differential only. The margins at +-0.2 V and +-0.4 V and the
+boost loop margins are held by the converter's loop bench. The op-amp current
+misses the plan's 80 uA at three corners, as the plan's record of the first
+cut (section 7) shows since the boost amplifiers were added.
+
+The stress margin of ``bootswitch_ron`` is VDDA + 0.1 V less the largest
+voltage across any two terminals of any device of the switch, over the whole
+run. The worst device is XMTG at tt (1.343 V at each turn-on edge) and at
+ff_hot (1.432 V), and the discharge cascode XMDC at ss_cold (1.269 V against
+1.18 V). Every figure stays below the 1.5 V that sg13_lv devices take, but
+none meets the plan's budget.
+
+The ladder must be within 1 mV of its final taps before the first
+comparison, which cannot come before PDS falls. PDS falls at least 150 ns
+after PD, so ``ladder_wake`` is held to 150 ns. ``pds_release_a`` has PD
+falling 1 ns before a falling CLK edge and ``pds_release_b`` 1 ns after one.
+
+3. Mismatch
+-----------
+
+3.1 Redundancy budget
+~~~~~~~~~~~~~~~~~~~~~
+
+A 1.5-bit stage tolerates a comparator threshold error of Vr/4, 100 mV of
+differential input. The limits of the comparator and stage rows share it as
+the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15
+
+   * - Share
+     - Budget
+   * - aperture skew near Nyquist (design review)
+     - 6 mV
+   * - ladder kick at the next comparison
+     - 1 mV
+   * - output offset of the stage before, mean + 3 sigma
+     - 20 mV
+   * - comparator offset and tap error, worst sample (rounded down)
+     - 70 mV
+
+The flash has no redundancy. A flash threshold error e moves a code
+transition by e / (Vr/2) LSB, so half of the 0.5 LSB DNL limit allows
+50 mV, and a quarter of that (12.5 mV) is given to the ladder's tap error.
+
+3.2 Comparators and ladder
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``comparator_thresholds`` places the two stage comparators and the three
+flash comparators on one ladder, driven from 50 ohm references with 4 pF of
+decoupling, and clocks them at 10 ns. Each comparator gets a differential
+ramp of +-100 mV around its ideal threshold in 5 mV steps, up and then down,
+and its threshold is the mean of the two crossings. The threshold error is
+taken against the ideal fraction of VREFP - VREFN at the pins, so it holds
+the tap error. The offset is taken against the tap difference the comparator
+sees just before the deciding edge. The tap error is read at rest, before the
+first decision.
+
+The table gives the figures of 16 samples at each corner. The rows are the
+sigma of each stage comparator's offset and the worst sample of the other
+figures. The remaining lines are printed by the bench and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 12 12 12
+
+   * - Figure
+     - Row, limit
+     - tt
+     - ss_hot
+     - Note
+   * - DH offset sigma
+     - comparator_offset_high, <= 15 mV
+     - 14.0
+     - **16.2**
+     - means 8.5, 9.1
+   * - DL offset sigma
+     - comparator_offset_low, <= 15 mV
+     - 8.3
+     - 9.9
+     - means -4.2, -3.8
+   * - stage threshold error, worst
+     - stage_threshold, <= 70 mV
+     - 26.7
+     - 31.7
+     -
+   * - flash threshold error, worst
+     - flash_threshold, <= 50 mV
+     - **90.3**
+     - **80.4**
+     - outer thresholds
+   * - DF1 threshold error, mean
+     - none
+     - 72.8
+     - 62.6
+     - DF3 alike, inward
+   * - DF2 threshold error, sigma
+     - none
+     - 6.9
+     - 8.7
+     -
+   * - ladder tap pair error, worst
+     - ladder_tap_error, <= 12.5 mV
+     - 0.95
+     - 2.96
+     -
+
+Without mismatch the bench reads the DH and DL thresholds 4.2 mV outside
+their ideal value, and the outer flash thresholds at -127 mV and +127 mV in
+place of -200 mV and +200 mV (``signoff sim signoff/blocks.toml
+comparator_thresholds --corner tt --samples 0``). The flash taps T50 and T70
+carry 20 fF of wiring and no decoupling, and the kick of DF1 and DF3 moves
+them during the decision. The deck that this command generates, run by
+ngspice with 1.5 pF added from T50 and from T70 to ground, read the outer
+flash thresholds 12 mV outside their ideal value. That run was a diagnostic
+and is not part of any row.
+
+3.3 Stage
+~~~~~~~~~
+
+``stage_gain`` holds the MDAC, the op-amp and the bias of one stage, driven
+by bench phases and decisions, and loaded by a second MDAC that samples as
+the next stage. Six inputs, two in each DAC state, give the gain and the
+level of each state from their residues 45 ns into amplification. The
+output offset is the residue at zero input in the middle state. The op-amp
+offset is the summing-node difference at the same instant.
+
+The table gives the figures of 8 samples at tt. The residue row is the
+worst sample with the offset removed, because the next stage's redundancy
+absorbs the offset. The mean and sigma rows are printed for the model and
+gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 28 12 12
+
+   * - Figure
+     - Row, limit
+     - Mean
+     - Sigma
+   * - residue error less offset, worst
+     - stage_residue, <= 0.15 %FS
+     - **0.251**
+     -
+   * - output offset, mean -+ 3 sigma
+     - stage_offset, within +-20 mV
+     - **-34.1, +33.8**
+     -
+   * - output offset (mV)
+     - stage_offset_mean, stage_offset_sigma
+     - -0.1
+     - 11.3
+   * - gain error (%)
+     - stage_gain_mean, stage_gain_sigma
+     - -0.121
+     - 0.090
+   * - DAC level error (%)
+     - stage_dac_mean, stage_dac_sigma
+     - -0.105
+     - 0.141
+   * - op-amp input offset (mV)
+     - none
+     - 0.1
+     - 4.7
+
+Without mismatch the stage reads a gain error of -0.131 %, a DAC level error
+of -0.133 % and a residue error of 0.060 %FS, all from the finite loop gain
+at 45 ns (``signoff sim signoff/blocks.toml stage_gain --corner tt
+--samples 0``). With mismatch the output offset follows the op-amp input
+offset at about -2.4 times in every sample. The worst residue sample
+(sample 2) also has the largest output offset (18.4 mV) and the largest
+spread of gain between the three DAC states (0.071 %).
+
+Note that the kit's MOS statistical model adds an area-independent spread of
+2 nm to every channel length and 4 nm to every width, which weighs most on
+devices of minimum length.
+
+4. Corner crossings
+-------------------
+
+Each leaf block's shortest bench was run once at six corners that the
+specification's ranges allow and the sign-off corners do not hold. The first
+four cross process with supply and temperature at typical passives, and the
+last two set the passives against the transistors. They are defined in
+``benches/blocks/crossings.toml``, which includes the block configuration,
+and run outside CI by ``make crossings``. The corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 20
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - ss_cold_typ
+     - ss
+     - 1.08 V
+     - 0 C
+     - typical
+   * - ss_hot_typ
+     - ss
+     - 1.08 V
+     - 100 C
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 100 C
+     - typical
+   * - ff_cold_high
+     - ff
+     - 1.32 V
+     - 0 C
+     - typical
+   * - ss_hot_bcs
+     - ss
+     - 1.08 V
+     - 100 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 100 C
+     - wcs
+
+The next table gives every figure that has a limit, from one run of
+``make crossings`` on 2026-12-22, which took 7.7 CPU minutes. The limits of
+``comparator_dec``, ``bias_wake`` and ``bias_split_zout`` are the plan's
+budgets, which no row of the configuration holds. A figure in bold misses
+its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 9 9 9 9 9 9
+
+   * - Bench, figure
+     - Limit
+     - ss_cold_typ
+     - ss_hot_typ
+     - ff_hot_low
+     - ff_cold_high
+     - ss_hot_bcs
+     - ff_hot_wcs
+   * - opamp_ac, A0 at swing
+     - >= 58 dB
+     - 66.3
+     - 59.3
+     - 59.7
+     - 70.0
+     - 59.0
+     - 64.0
+   * - opamp_ac, beta x GBW
+     - >= 53 MHz
+     - 78.4
+     - 58.2
+     - 59.5
+     - 78.1
+     - 61.4
+     - 57.8
+   * - opamp_ac, phase margin
+     - >= 65 deg
+     - 85.9
+     - 86.6
+     - 85.7
+     - 84.5
+     - 86.8
+     - 85.0
+   * - opamp_ac, common-mode margin
+     - >= 65 deg
+     - 78.1
+     - 78.2
+     - 78.5
+     - 77.5
+     - 78.4
+     - 78.2
+   * - opamp_ac, current
+     - <= 80 uA
+     - 79.0
+     - **80.4**
+     - **84.5**
+     - **83.4**
+     - **80.9**
+     - **86.9**
+   * - bootswitch_ron, ron
+     - <= 400 ohm
+     - **400.2**
+     - 375.6
+     - 273.1
+     - 156.4
+     - **411.5**
+     - 170.2
+   * - bootswitch_ron, stress margin
+     - >= 0 mV
+     - **-68**
+     - **-46**
+     - **-7**
+     - **-36**
+     - **-46**
+     - **-12**
+   * - mdac_switches, in-loop ron
+     - <= 1500 ohm
+     - 1492
+     - 1223
+     - 773
+     - 501
+     - 1404
+     - 486
+   * - comparator_dec, decision at 10 mV
+     - <= 3 ns
+     - 1.54
+     - 1.51
+     - 0.95
+     - 0.67
+     - 1.51
+     - 0.70
+   * - ladder_step, time constant
+     - <= 30 ns
+     - 12.9
+     - 12.4
+     - 12.1
+     - 11.9
+     - 10.1
+     - 14.5
+   * - ladder_step, wake to 1 mV
+     - <= 150 ns
+     - 83.0
+     - 81.8
+     - 80.1
+     - 78.6
+     - 66.9
+     - 95.7
+   * - ladder_step, kick at next comparison
+     - <= 1 mV
+     - 0.49
+     - 0.59
+     - 0.70
+     - 0.59
+     - 0.53
+     - 0.76
+   * - bias_wake, bias within 1 %
+     - <= 150 ns
+     - 110.9
+     - 109.4
+     - 73.8
+     - 67.4
+     - 110.2
+     - 56.9
+   * - bias_split_zout, output resistance
+     - >= 10 Mohm
+     - **6.14**
+     - **4.20**
+     - **4.86**
+     - **6.52**
+     - **3.22**
+     - **5.73**
+   * - phasegen_timing, PH1 to PH2 gap
+     - 0.5 to 3 ns
+     - 1.74
+     - 1.69
+     - 1.23
+     - 0.98
+     - 1.56
+     - 1.13
+   * - phasegen_timing, PH2 to PH1 gap
+     - 0.5 to 3 ns
+     - 1.74
+     - 1.68
+     - 1.23
+     - 0.98
+     - 1.56
+     - 1.13
+   * - phasegen_timing, PH1E lead
+     - >= 0.3 ns
+     - 0.79
+     - 0.74
+     - 0.62
+     - 0.56
+     - 0.63
+     - 0.63
+   * - phasegen_timing, PH2E lead
+     - >= 0.3 ns
+     - 0.72
+     - 0.67
+     - 0.59
+     - 0.54
+     - 0.56
+     - 0.60
+   * - phasegen_timing, PDS release a
+     - 150 to 300 ns
+     - 151.9
+     - 151.9
+     - 151.6
+     - 151.4
+     - 151.9
+     - 151.4
+   * - phasegen_timing, PDS release b
+     - 150 to 300 ns
+     - 249.9
+     - 249.9
+     - 249.6
+     - 249.4
+     - 249.9
+     - 249.4
+   * - phasegen_timing, phases in sleep
+     - <= 100 mV
+     - 0.002
+     - 0.003
+     - 0.009
+     - 0.001
+     - 0.003
+     - 0.008
+
+The input switch misses its budget only at the crossings. It exceeds
+400 ohm with slow transistors and typical or fast capacitors (400.2 ohm at
+ss_cold_typ, 411.5 ohm at ss_hot_bcs), because a smaller bootstrap capacitor
+gives less gate drive (0.821 V of boost at ss_hot_bcs, 0.853 V at ss_cold).
+For the same reason the in-loop switches come within 8 ohm of their limit at
+ss_cold_typ (1492 ohm, against 1285 ohm at ss_cold). The output resistance
+of ``bias_split`` misses the plan's 10 Mohm at every crossing and at the
+sign-off corners too (6.03, 6.48, 5.13 and 3.83 Mohm at tt, ss_cold, ss_hot
+and ff_hot, from ``signoff sim signoff/blocks.toml bias_split_zout --corner
+tt,ss_cold,ss_hot,ff_hot``).
+
+5. Not run
+----------
+
+The following runs belong to this block set and were not made.
+
+* Mismatch at ss_cold and ff_hot, and stage mismatch at any corner but tt.
+* ``comparator_dec`` as a row. The comparator's decision-time budget (3 ns
+  at 10 mV at ss_cold) is judged only in the crossings of section 4.
+* ``make mismatch_ramp``, the tt ramp with mismatch seeds 1 and 2. It runs
+  the ramp once without mismatch as well, since the ramp rows hold no samples.
+* The flash with decoupled taps, beyond the diagnostic of section 3.2.
+* ``bias_wake``, ``bias_split_zout`` and ``comparator_dec`` at the four
+  sign-off corners, except ``bias_split_zout`` as quoted in section 4.
+* The design benches ``opamp_step``, ``mdac_residue``, ``mdac_residue_amp``
+  and ``comparator_offset``, which hold no row.
