@@ -436,7 +436,7 @@ PLACEMENT = [                                   # first match wins
 ]
 SHIELD      = "VSSA"
 SUMMING     = {"SUMP", "SUMN"}
-PAIRS       = [("OUTP", "OUTN"), ("INP", "INN")]
+PAIRS       = []
 ROW_LENGTH  = 130.0
 ROW_SPACE   = 2.0
 RISER_SPACE = 0.55         # Metal4 centre to centre, with via pads
