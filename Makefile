@@ -42,9 +42,16 @@ $(LOGIC): rtl/adc_logic.sv
 # Benches
 # -----------------------------------------------------------------------------
 
-ramp: $(SETUP) $(LOGIC)
-	signoff sim $(CONFIG) ramp --corner $(CORNER)
-	$(PYTHON) -m measure.plot_ramp $(BUILD)/signoff/adc.sim.ramp/spec/ramp/$(CORNER)/codes.txt $(BUILD)/ramp_$(CORNER).png
+# signoff sim exits non-zero while rows of the ramp bench are pending, so
+# ramp checks the codes table instead of that status.
+RAMP_RUNS = $(BUILD)/ramp/spec/ramp
+
+ramp: $(SETUP) $(LOGIC) layout
+	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about 45 minutes"
+	-signoff sim $(CONFIG) ramp --corner $(CORNER) --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1
+	$(PYTHON) -m measure.plot_ramp $(RAMP_RUNS)/$(CORNER)/codes.txt $(BUILD)/ramp_$(CORNER).png
+	@grep -E "^ramp |^row " $(BUILD)/ramp.log
+	@echo "ramp: codes against input in $(BUILD)/ramp_$(CORNER).png, log in $(BUILD)/ramp.log"
 
 bench: $(SETUP) $(LOGIC)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -90,8 +97,21 @@ speed_check: $(SETUP) $(LOGIC)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(LOGIC)
-	signoff run $(CONFIG)
+# The three configurations run side by side, the converter's on most of the
+# cores, and each log is printed once all have finished.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: $(LOGIC) layout
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cores=2; [ $$name = adc ] && cores=$$(nproc); \
+	    signoff run $$config -j $$cores > $(BUILD)/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; cat $(BUILD)/signoff_$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: $(SETUP) $(LOGIC) pytest signoff
 

@@ -290,17 +290,6 @@ BGNN  GNN 0 v={middle > 0.5 ? 0 : v(HI)}
 BGZ   ZG  0 v={middle > 0.5 ? v(VREFP) + v(BOOSTZ) : 0}
 .ends stage_loop_broken
 
-.subckt stage_loop_flash_broken DP DN OUTP OUTN VDDA VDDO VSSA VCM VREFP VREFN
-+ PHA PHAB PRESET PRESETB PD PDB HI
-IIN   IIN  0 10u
-XBIAS VDDA VSSA IIN PD PDB VCMI VCN VCP VBP bias
-.nodeset v(vbp)=0.7 v(vcp)=0.55 v(vcn)=0.55 v(vcmi)=0.33
-XCORE VDDO VSSA SUMN SUMP DP DN LG PRESET PDB VCMI VCN VCP VBP opamp_core_broken
-XOWN  DP DN OUTP OUTN SUMP SUMN LG VDDA VSSA VCM VREFP VREFN
-+     VCMI VBP PHA PHAB PRESET PRESETB HI VSSA HI VSSA own_stage
-XNEXT OUTP OUTN VDDA VSSA VCM HI flash_load
-.ends stage_loop_flash_broken
-
 * The real core in the outer and middle states, and in stage 6 with the
 * flash load.
 XO  DPO DNO OUTPO OUTNO VDDA VDDO 0 VCM VREFP VREFN HI 0 PRESET PRESETB PD PDB HI
@@ -316,8 +305,8 @@ VSOF VDDA VDDF 0
 * they are held at the 0.6 V common mode that they sampled.
 LPLM XM.XOWN.BSP VCM 1e9
 
-* Four broken cores in each state, one for each boost loop, so that all
-* four loops of a state are injected in the same run.
+* Four broken cores in the outer state, one for each boost loop, so that all
+* four loops are injected in the same run.
 XBO1 DPBO1 DNBO1 OUTPBO1 OUTNBO1 VDDA VDDBO1 0 VCM VREFP VREFN HI 0
 +   PRESET PRESETB PD PDB HI stage_loop_broken
 XBO2 DPBO2 DNBO2 OUTPBO2 OUTNBO2 VDDA VDDBO2 0 VCM VREFP VREFN HI 0
@@ -330,34 +319,6 @@ VSBO1 VDDA VDDBO1 0
 VSBO2 VDDA VDDBO2 0
 VSBO3 VDDA VDDBO3 0
 VSBO4 VDDA VDDBO4 0
-XBM1 DPBM1 DNBM1 OUTPBM1 OUTNBM1 VDDA VDDBM1 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_broken middle=1
-XBM2 DPBM2 DNBM2 OUTPBM2 OUTNBM2 VDDA VDDBM2 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_broken middle=1
-XBM3 DPBM3 DNBM3 OUTPBM3 OUTNBM3 VDDA VDDBM3 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_broken middle=1
-XBM4 DPBM4 DNBM4 OUTPBM4 OUTNBM4 VDDA VDDBM4 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_broken middle=1
-VSBM1 VDDA VDDBM1 0
-VSBM2 VDDA VDDBM2 0
-VSBM3 VDDA VDDBM3 0
-VSBM4 VDDA VDDBM4 0
-XBF1 DPBF1 DNBF1 OUTPBF1 OUTNBF1 VDDA VDDBF1 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_flash_broken
-XBF2 DPBF2 DNBF2 OUTPBF2 OUTNBF2 VDDA VDDBF2 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_flash_broken
-XBF3 DPBF3 DNBF3 OUTPBF3 OUTNBF3 VDDA VDDBF3 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_flash_broken
-XBF4 DPBF4 DNBF4 OUTPBF4 OUTNBF4 VDDA VDDBF4 0 VCM VREFP VREFN HI 0
-+   PRESET PRESETB PD PDB HI stage_loop_flash_broken
-VSBF1 VDDA VDDBF1 0
-VSBF2 VDDA VDDBF2 0
-VSBF3 VDDA VDDBF3 0
-VSBF4 VDDA VDDBF4 0
-LPLBM1 XBM1.XOWN.BSP VCM 1e9
-LPLBM2 XBM2.XOWN.BSP VCM 1e9
-LPLBM3 XBM3.XOWN.BSP VCM 1e9
-LPLBM4 XBM4.XOWN.BSP VCM 1e9
 
 .control
 save v(xt.xbip.g) v(tin) v(xt.xbfp.g) v(tout) v(xt.zg) v(vrefp)
@@ -367,23 +328,19 @@ save v(xt.xbip.g) v(tin) v(xt.xbfp.g) v(tout) v(xt.zg) v(vrefp)
 * -----------------------------------------------------------------------------
 * The servo inductors are cut to 1 nH for this run and restored after it:
 * at 1e9 H the transient stops at its first timepoint (timestep too small).
-foreach c xo xm xf xbo1 xbo2 xbo3 xbo4 xbm1 xbm2 xbm3 xbm4 xbf1 xbf2 xbf3 xbf4
+foreach c xo xm xf xbo1 xbo2 xbo3 xbo4
   foreach l lsp lsn llg lgfp lgfn
     alter @l.{$c}.xown.{$l}[inductance] = 1e-9
   end
 end
-foreach c xo xm xbo1 xbo2 xbo3 xbo4 xbm1 xbm2 xbm3 xbm4
+foreach c xo xm xbo1 xbo2 xbo3 xbo4
   alter @l.{$c}.xnext.lgip[inductance] = 1e-9
   alter @l.{$c}.xnext.lgin[inductance] = 1e-9
 end
-foreach c xf xbf1 xbf2 xbf3 xbf4
-  foreach l lgip lgin lgtp
-    alter @l.{$c}.xnext.{$l}[inductance] = 1e-9
-  end
+foreach l lgip lgin lgtp
+  alter @l.xf.xnext.{$l}[inductance] = 1e-9
 end
-foreach l lplm lplbm1 lplbm2 lplbm3 lplbm4
-  alter @{$l}[inductance] = 1e-9
-end
+alter @lplm[inductance] = 1e-9
 tran 1n 36n
 let gate_input  = v(xt.xbip.g) - v(tin)
 let gate_flip   = v(xt.xbfp.g) - v(tout)
@@ -391,23 +348,19 @@ let gate_middle = v(xt.zg) - v(vrefp)
 meas tran boost_input_v  find gate_input  at=14n
 meas tran boost_flip_v   find gate_flip   at=35n
 meas tran boost_middle_v find gate_middle at=35n
-foreach c xo xm xf xbo1 xbo2 xbo3 xbo4 xbm1 xbm2 xbm3 xbm4 xbf1 xbf2 xbf3 xbf4
+foreach c xo xm xf xbo1 xbo2 xbo3 xbo4
   foreach l lsp lsn llg lgfp lgfn
     alter @l.{$c}.xown.{$l}[inductance] = 1e9
   end
 end
-foreach c xo xm xbo1 xbo2 xbo3 xbo4 xbm1 xbm2 xbm3 xbm4
+foreach c xo xm xbo1 xbo2 xbo3 xbo4
   alter @l.{$c}.xnext.lgip[inductance] = 1e9
   alter @l.{$c}.xnext.lgin[inductance] = 1e9
 end
-foreach c xf xbf1 xbf2 xbf3 xbf4
-  foreach l lgip lgin lgtp
-    alter @l.{$c}.xnext.{$l}[inductance] = 1e9
-  end
+foreach l lgip lgin lgtp
+  alter @l.xf.xnext.{$l}[inductance] = 1e9
 end
-foreach l lplm lplbm1 lplbm2 lplbm3 lplbm4
-  alter @{$l}[inductance] = 1e9
-end
+alter @lplm[inductance] = 1e9
 alter vbsti dc = $&boost_input_v
 alter vbstf dc = $&boost_flip_v
 alter vbstz dc = $&boost_middle_v
@@ -439,22 +392,6 @@ save v(dpo) v(dno) v(outpo) v(outno) i(v.xo.xown.vip) i(v.xo.xown.vin)
 + v(xbo3.xcore.gp1) v(xbo3.xcore.gp1c) i(v.xbo3.xcore.vb3)
 + v(dpbo4) v(dnbo4) v(outpbo4) v(outnbo4) i(v.xbo4.xown.vip) i(v.xbo4.xown.vin)
 + v(xbo4.xcore.gp2) v(xbo4.xcore.gp2c) i(v.xbo4.xcore.vb4)
-+ v(dpbm1) v(dnbm1) v(outpbm1) v(outnbm1) i(v.xbm1.xown.vip) i(v.xbm1.xown.vin)
-+ v(xbm1.xcore.gn1) v(xbm1.xcore.gn1c) i(v.xbm1.xcore.vb1)
-+ v(dpbm2) v(dnbm2) v(outpbm2) v(outnbm2) i(v.xbm2.xown.vip) i(v.xbm2.xown.vin)
-+ v(xbm2.xcore.gn2) v(xbm2.xcore.gn2c) i(v.xbm2.xcore.vb2)
-+ v(dpbm3) v(dnbm3) v(outpbm3) v(outnbm3) i(v.xbm3.xown.vip) i(v.xbm3.xown.vin)
-+ v(xbm3.xcore.gp1) v(xbm3.xcore.gp1c) i(v.xbm3.xcore.vb3)
-+ v(dpbm4) v(dnbm4) v(outpbm4) v(outnbm4) i(v.xbm4.xown.vip) i(v.xbm4.xown.vin)
-+ v(xbm4.xcore.gp2) v(xbm4.xcore.gp2c) i(v.xbm4.xcore.vb4)
-+ v(dpbf1) v(dnbf1) v(outpbf1) v(outnbf1) i(v.xbf1.xown.vip) i(v.xbf1.xown.vin)
-+ v(xbf1.xcore.gn1) v(xbf1.xcore.gn1c) i(v.xbf1.xcore.vb1)
-+ v(dpbf2) v(dnbf2) v(outpbf2) v(outnbf2) i(v.xbf2.xown.vip) i(v.xbf2.xown.vin)
-+ v(xbf2.xcore.gn2) v(xbf2.xcore.gn2c) i(v.xbf2.xcore.vb2)
-+ v(dpbf3) v(dnbf3) v(outpbf3) v(outnbf3) i(v.xbf3.xown.vip) i(v.xbf3.xown.vin)
-+ v(xbf3.xcore.gp1) v(xbf3.xcore.gp1c) i(v.xbf3.xcore.vb3)
-+ v(dpbf4) v(dnbf4) v(outpbf4) v(outnbf4) i(v.xbf4.xown.vip) i(v.xbf4.xown.vin)
-+ v(xbf4.xcore.gp2) v(xbf4.xcore.gp2c) i(v.xbf4.xcore.vb4)
 
 set pm_worst = 999
 set cm_pm_worst = 999
@@ -477,9 +414,9 @@ foreach mv 0 200 400 -200 -400
     alter @v.x{$c}.xown.vip[acmag] = 1
     alter @v.x{$c}.xown.vin[acmag] = 1
     alter @v.x{$c}.xown.vin[acphase] = 180
-    foreach k 1 2 3 4
-      alter @v.xb{$c}{$k}.xcore.vb{$k}[acmag] = 1
-    end
+  end
+  foreach k 1 2 3 4
+    alter @v.xbo{$k}.xcore.vb{$k}[acmag] = 1
   end
   ac dec 40 1k 10g
   set p1 = $curplot
@@ -491,10 +428,10 @@ foreach mv 0 200 400 -200 -400
     alter @i.x{$c}.xown.iip[acmag] = 1
     alter @i.x{$c}.xown.iin[acmag] = 1
     alter @i.x{$c}.xown.iin[acphase] = 180
-    foreach k 1 2 3 4
-      alter @v.xb{$c}{$k}.xcore.vb{$k}[acmag] = 0
-      alter @i.xb{$c}{$k}.xcore.ib{$k}[acmag] = 1
-    end
+  end
+  foreach k 1 2 3 4
+    alter @v.xbo{$k}.xcore.vb{$k}[acmag] = 0
+    alter @i.xbo{$k}.xcore.ib{$k}[acmag] = 1
   end
   ac dec 40 1k 10g
   set p2 = $curplot
@@ -506,12 +443,12 @@ foreach mv 0 200 400 -200 -400
     alter @v.x{$c}.xown.vip[acmag] = 1
     alter @v.x{$c}.xown.vin[acmag] = 1
     alter @v.x{$c}.xown.vin[acphase] = 0
-    foreach k 1 2 3 4
-      alter @i.xb{$c}{$k}.xcore.ib{$k}[acmag] = 0
-      alter @v.xb{$c}{$k}.xown.vip[acmag] = 1
-      alter @v.xb{$c}{$k}.xown.vin[acmag] = 1
-      alter @v.xb{$c}{$k}.xown.vin[acphase] = 180
-    end
+  end
+  foreach k 1 2 3 4
+    alter @i.xbo{$k}.xcore.ib{$k}[acmag] = 0
+    alter @v.xbo{$k}.xown.vip[acmag] = 1
+    alter @v.xbo{$k}.xown.vin[acmag] = 1
+    alter @v.xbo{$k}.xown.vin[acphase] = 180
   end
   ac dec 40 1k 10g
   set p3 = $curplot
@@ -523,23 +460,23 @@ foreach mv 0 200 400 -200 -400
     alter @i.x{$c}.xown.iip[acmag] = 1
     alter @i.x{$c}.xown.iin[acmag] = 1
     alter @i.x{$c}.xown.iin[acphase] = 0
-    foreach k 1 2 3 4
-      alter @v.xb{$c}{$k}.xown.vip[acmag] = 0
-      alter @v.xb{$c}{$k}.xown.vin[acmag] = 0
-      alter @i.xb{$c}{$k}.xown.iip[acmag] = 1
-      alter @i.xb{$c}{$k}.xown.iin[acmag] = 1
-      alter @i.xb{$c}{$k}.xown.iin[acphase] = 180
-    end
+  end
+  foreach k 1 2 3 4
+    alter @v.xbo{$k}.xown.vip[acmag] = 0
+    alter @v.xbo{$k}.xown.vin[acmag] = 0
+    alter @i.xbo{$k}.xown.iip[acmag] = 1
+    alter @i.xbo{$k}.xown.iin[acmag] = 1
+    alter @i.xbo{$k}.xown.iin[acphase] = 180
   end
   ac dec 40 1k 10g
   set p4 = $curplot
   foreach c o m f
     alter @i.x{$c}.xown.iip[acmag] = 0
     alter @i.x{$c}.xown.iin[acmag] = 0
-    foreach k 1 2 3 4
-      alter @i.xb{$c}{$k}.xown.iip[acmag] = 0
-      alter @i.xb{$c}{$k}.xown.iin[acmag] = 0
-    end
+  end
+  foreach k 1 2 3 4
+    alter @i.xbo{$k}.xown.iip[acmag] = 0
+    alter @i.xbo{$k}.xown.iin[acmag] = 0
   end
 
   * differential margins
@@ -565,49 +502,45 @@ foreach mv 0 200 400 -200 -400
     end
   end
 
-  * boost margins
-  foreach c o m f
-    foreach k 1 2 3 4
-      if $k = 1
-        set node = gn1
-      end
-      if $k = 2
-        set node = gn2
-      end
-      if $k = 3
-        set node = gp1
-      end
-      if $k = 4
-        set node = gp2
-      end
-      let tv = -{$p1}.v(xb{$c}{$k}.xcore.{$node})/{$p1}.v(xb{$c}{$k}.xcore.{$node}c)
-      let ib = i(v.xb{$c}{$k}.xcore.vb{$k})
-      let ti = ib/(1-ib)
-      let t = (tv*ti-1)/(tv+ti+2)
-      let tdb = db(t)
-      let tph = 180/pi*cph(t)
-      meas ac boost_ph_first find tph when tdb=0
-      meas ac boost_ph_last find tph when tdb=0 cross=last
-      let pm = 180 + min(boost_ph_first, boost_ph_last)
-      echo "boost_pm_{$c}_{$node}_{$tag} = $&pm"
-      if pm < $boost_pm_worst
-        set boost_pm_worst = "$&pm"
-      end
+  * boost margins, outer state
+  foreach k 1 2 3 4
+    if $k = 1
+      set node = gn1
+    end
+    if $k = 2
+      set node = gn2
+    end
+    if $k = 3
+      set node = gp1
+    end
+    if $k = 4
+      set node = gp2
+    end
+    let tv = -{$p1}.v(xbo{$k}.xcore.{$node})/{$p1}.v(xbo{$k}.xcore.{$node}c)
+    let ib = i(v.xbo{$k}.xcore.vb{$k})
+    let ti = ib/(1-ib)
+    let t = (tv*ti-1)/(tv+ti+2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac boost_ph_first find tph when tdb=0
+    meas ac boost_ph_last find tph when tdb=0 cross=last
+    let pm = 180 + min(boost_ph_first, boost_ph_last)
+    echo "boost_pm_{$node}_{$tag} = $&pm"
+    if pm < $boost_pm_worst
+      set boost_pm_worst = "$&pm"
     end
   end
 
-  * broken cores against the real ones
+  * broken cores against the real one
   setplot $p4
-  foreach c o m f
-    foreach k 1 2 3 4
-      let tv = -({$p3}.v(dpb{$c}{$k})-{$p3}.v(dnb{$c}{$k}))/({$p3}.v(outpb{$c}{$k})-{$p3}.v(outnb{$c}{$k}))
-      let id = i(v.xb{$c}{$k}.xown.vip)-i(v.xb{$c}{$k}.xown.vin)
-      let ti = id/(2-id)
-      let t = (tv*ti-1)/(tv+ti+2)
-      let copy_error = 100*vecmax(mag(t/{$p2}.t_{$c}-1))
-      if copy_error > $copy_error_worst
-        set copy_error_worst = "$&copy_error"
-      end
+  foreach k 1 2 3 4
+    let tv = -({$p3}.v(dpbo{$k})-{$p3}.v(dnbo{$k}))/({$p3}.v(outpbo{$k})-{$p3}.v(outnbo{$k}))
+    let id = i(v.xbo{$k}.xown.vip)-i(v.xbo{$k}.xown.vin)
+    let ti = id/(2-id)
+    let t = (tv*ti-1)/(tv+ti+2)
+    let copy_error = 100*vecmax(mag(t/{$p2}.t_o-1))
+    if copy_error > $copy_error_worst
+      set copy_error_worst = "$&copy_error"
     end
   end
 

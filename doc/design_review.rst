@@ -156,3 +156,72 @@ each with its outcome.
      - A stage configuration of kind analog with clean DRC and LVS, running
        the residue and loop benches on the extracted stage.
      - Later work, with the stage layout.
+
+4. Review of the first transistor cut
+-------------------------------------
+
+The first transistor cut was reviewed as a whole: every circuit, bench,
+measurement script and the sign-off configuration, a repeated clean-clone
+sign-off run and its ramp and wake records. The table gives each finding with
+its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - C1
+     - The wake measure passed a converter that never wakes: codes stuck at 0
+       read 0.01 us and codes frozen at 127 read 0.76 us.
+     - critical
+     - The measure fails when the settled code is more than 1 LSB from the
+       ideal code of the held input. The wake bench saves VALID.
+     - tests/test_wake.py with an all-zero and a frozen record, both failing;
+       wake bench at every corner in CI.
+   * - C2
+     - Both loop margins were taken with the outputs at 0.6 V only, where the
+       cascodes have the most headroom.
+     - major
+     - Every margin is the worst over 0 V, +-0.2 V and +-0.4 V differential.
+     - loop bench at every corner in CI.
+   * - C3
+     - The block benches named as coverage for R3, R4, R11, S1 and S2 never
+       ran in CI, and no row held the boost loops' stability or the bias
+       start-up.
+     - major
+     - signoff/blocks.toml runs those benches with rows at the plan's budgets
+       and with mismatch. The locked rows boost_phase_margin and bias_startup
+       were added.
+     - signoff run of signoff/blocks.toml in CI; loop and startup benches at
+       every corner.
+   * - C4
+     - The ramp codes carried a gain 0.35% to 0.44% high and about half an
+       LSB of nonlinearity that the stage 1 residue did not explain.
+     - major
+     - Every stage's residue was fitted against its own input on a tt ramp.
+       Comparators that raced the previous stage's output now fire on the
+       early phase, and the flash taps are decoupled. The reference drop of
+       the ladder current remains and is listed as pending.
+     - ramp bench at every corner in CI, which now saves every stage's
+       residue; design notes 3.6, 3.7 and 5.9.
+   * - C5
+     - The whole-converter runs cost 353 CPU minutes, too much for a 2-core
+       machine in 120 minutes.
+     - critical
+     - make speed and make speed_check measure the cost of a clock cycle and
+       check a setting on the stage residues. The flash's dummy stage lost
+       87 transistors and the top-plate switches 60. xtrtol stalled mid-run
+       and was not kept. The budget miss is listed as pending.
+     - make speed before and after, make speed_check, the CPU minutes of
+       every bench in the README.
+   * - C6
+     - The loop bench stood rppd resistors in for the in-loop switches, so a
+       switch whose resistance or capacitance grows with its bootstrap was
+       not seen.
+     - major
+     - The loop bench uses the switch transistors in their on state.
+     - loop bench at every corner in CI.

@@ -305,7 +305,8 @@ class Row:
             if net in order:
                 continue
             group = partner.get(net, (net,))
-            if net in shielded or all(n in nets for n in group) and len(group) == 2:
+            paired = len(group) == 2 and all(n in nets for n in group)
+            if net in shielded or paired:
                 if not order or order[-1] != shield:
                     order.append(shield)
                 for member in group:

@@ -421,25 +421,38 @@ def flatten(block, prefix, nets, given):
 # array straight into its channel. Their tracks have a VSSA shield either
 # side, because a few fF from a clock to a summing node would move the residue
 # by millivolts.
+#
+# No other riser comes within SUMMING_SPACE of a summing-node drop. With the
+# plain riser spacing, the Cf bottom-plate riser ran 0.8 um beside the SUMN
+# drop, put 0.8 fF more on Cf than on Cs and cost 0.25 % of gain.
+#
+# Each comparator starts a row of its own, so that both input pairs sit
+# whole in one row, and the halves of every pair in PAIRS take neighbouring
+# tracks between shields. Routed by first use, the comparators' P and N
+# nodes saw up to 6 fF of unequal coupling and more than 50 mV of offset.
 
 PLACEMENT = [                                   # first match wins
-    ("array",       ["Xmdac/XARRAY"]),
-    ("summing",     ["Xmdac/XTP?", "Xamp/XCORE/XIP", "Xamp/XCORE/XIN", "Xamp/XCORE/XM?.*"]),
-    ("op-amp",      ["Xamp/XCORE/*"]),
-    ("cmfb",        ["Xamp/XCMFB/*", "Xmdac/XSO?"]),
-    ("flip",        ["Xmdac/XBFP/*", "Xmdac/XBFN/*"]),
-    ("input",       ["Xmdac/XBIP/*", "Xmdac/XBIN/*"]),
-    ("dac",         ["Xmdac/*"]),
+    ("array",           ["Xmdac/XARRAY"]),
+    ("summing",         ["Xmdac/XTP?", "Xamp/XCORE/XIP", "Xamp/XCORE/XIN", "Xamp/XCORE/XM?.*"]),
+    ("op-amp",          ["Xamp/XCORE/*"]),
+    ("cmfb",            ["Xamp/XCMFB/*", "Xmdac/XSO?"]),
+    ("flip",            ["Xmdac/XBFP/*", "Xmdac/XBFN/*"]),
+    ("input",           ["Xmdac/XBIP/*", "Xmdac/XBIN/*"]),
+    ("dac",             ["Xmdac/*"]),
     ("comparator high", ["Xcmph/*"]),
     ("comparator low",  ["Xcmpl/*"]),
-    ("bias",        ["Xbias/*"]),
+    ("bias",            ["Xbias/*"]),
 ]
-SHIELD      = "VSSA"
-SUMMING     = {"SUMP", "SUMN"}
-PAIRS       = []
-ROW_LENGTH  = 130.0
-ROW_SPACE   = 2.0
-RISER_SPACE = 0.55         # Metal4 centre to centre, with via pads
+SHIELD        = "VSSA"
+SUMMING       = {"SUMP", "SUMN"}
+PAIRS         = [("INP", "INN"), ("TAPH", "TAPL")] + [
+    (f"{comparator}/{left}", f"{comparator}/{right}")
+    for comparator in ("Xcmph", "Xcmpl")
+    for left, right in (("dl", "dr"), ("ol", "or"), ("sl", "sr"))]
+ROW_LENGTH    = 130.0
+ROW_SPACE     = 2.0
+RISER_SPACE   = 0.55       # Metal4 centre to centre, with via pads
+SUMMING_SPACE = 3.0
 
 
 def unit_width(device):
@@ -505,7 +518,7 @@ def place_risers(rows, tracks, taken):
     """One Metal4 riser between each pair of rows that share a net. Returns
     the risers as (net, x, lower y, upper y) and each row's extra track ends."""
     def free(x, y0, y1):
-        return all(abs(x - ox) >= RISER_SPACE or y1 + 0.5 < oy0 or y0 - 0.5 > oy1 for ox, oy0, oy1 in taken)
+        return all(abs(x - ox) >= space or y1 + 0.5 < oy0 or y0 - 0.5 > oy1 for ox, oy0, oy1, space in taken)
 
     present = {}
     for index, row_tracks in enumerate(tracks):
@@ -520,7 +533,7 @@ def place_risers(rows, tracks, taken):
             scan = [snap(middle + sign * step * 0.25) for step in range(0, 2000) for sign in (1, -1)]
             x = next(x for x in sorted(own, key=lambda v: abs(v - middle)) + scan
                      if x > 0.5 and free(x, y0, y1))
-            taken.append((x, y0, y1))
+            taken.append((x, y0, y1, RISER_SPACE))
             risers.append((net, x, y0, y1))
             reach[lower].setdefault(net, []).append(x)
             reach[upper].setdefault(net, []).append(x)
@@ -560,11 +573,12 @@ def draw_stage(pcells, array_cell, array_ports):
     for index, row in enumerate(rows):
         for drop in row.drops():
             if drop.metal == 4:
-                taken.append((drop.x, drop.y, tracks[index][drop.net][0]))
-        taken += [(x, y - 0.3, y + 0.3) for unit in row.units for x, y in unit.pads]
+                space = SUMMING_SPACE if drop.net in SUMMING else RISER_SPACE
+                taken.append((drop.x, drop.y, tracks[index][drop.net][0], space))
+        taken += [(x, y - 0.3, y + 0.3, RISER_SPACE) for unit in row.units for x, y in unit.pads]
         shields = tracks[index].get(SHIELD, [])
         if len(shields) > 1:
-            taken.append((row.left, shields[0], shields[-1]))
+            taken.append((row.left, shields[0], shields[-1], RISER_SPACE))
 
     # risers and channels
     risers, reach = place_risers(rows, tracks, taken)

@@ -88,11 +88,33 @@ def end_of_amplification(record):
     return values
 
 
+def own_errors(values):
+    """Each stage's residue less twice its input, which the stage before
+    it held at its last amplification end. Stage 1's input is the bench's,
+    the same in every run, so its residue stands as it is. Both runs take
+    the same decisions, so the DAC term drops out of a difference."""
+    own = {1: values[1]}
+    for stage in range(2, STAGES + 1):
+        ends, residues = values[stage]
+        input_ends, inputs = values[stage - 1]
+        index = np.searchsorted(input_ends, ends) - 1
+        keep = index >= 0
+        own[stage] = (ends[keep], residues[keep] - 2 * inputs[index[keep]])
+    return own
+
+
 def residue_agreement(record, reference):
     """Largest difference of every stage's residue, in volts, between two
     runs of the same slice, over the amplification ends both records hold."""
-    ours = end_of_amplification(record)
-    theirs = end_of_amplification(reference)
+    return agreement(end_of_amplification(record), end_of_amplification(reference))
+
+
+def own_error_agreement(record, reference):
+    """Largest difference of every stage's own error, in volts."""
+    return agreement(own_errors(end_of_amplification(record)), own_errors(end_of_amplification(reference)))
+
+
+def agreement(ours, theirs):
     worst = {}
     for stage in ours:
         ends, residues = ours[stage]
@@ -122,10 +144,15 @@ def main(argv=None):
             for name, value in figures.items():
                 print(f"{name} = {value:.4g}")
         else:
-            worst = residue_agreement(Path(args.run) / "residues.txt", Path(args.reference) / "residues.txt")
+            ours, theirs = Path(args.run) / "residues.txt", Path(args.reference) / "residues.txt"
+            worst = residue_agreement(ours, theirs)
             for stage, difference in worst.items():
                 print(f"residue{stage}_diff_mv = {difference * 1e3:.4f}")
             print(f"residue_diff_mv = {max(worst.values()) * 1e3:.4f}")
+            own = own_error_agreement(ours, theirs)
+            for stage, difference in own.items():
+                print(f"own_error{stage}_diff_mv = {difference * 1e3:.4f}")
+            print(f"own_error_diff_mv = {max(own.values()) * 1e3:.4f}")
     except RecordError as error:
         print(f"speed: {error}", file=sys.stderr)
         return 1

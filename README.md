@@ -7,15 +7,17 @@ from one 1.2 V analog rail on sg13_lv devices, with a differential full scale
 of +-0.4 V around a 0.6 V common mode.
 
 Six identical 1.5-bit stages (flip-around MDAC, two comparators at +-Vr/4,
-three-level DAC) are followed by a 2-bit flash behind a dummy seventh-stage
-load. The redundancy and add-only correction follow section III of "A 10-b
-20-Msample/s Analog-to-Digital Converter" (Lewis et al., IEEE Journal of
-Solid-State Circuits, 1992), and the flip-around MDAC with early clocks for
-bottom-plate sampling follows its section IV. The correction logic only adds, so codes 0 and 255 exercise the
-no-change and the add path of every stage.
+three-level DAC) are followed by a 2-bit flash behind the sampling network of
+a seventh stage. The redundancy and add-only correction follow section III of
+"A 10-b 20-Msample/s Analog-to-Digital Converter" (Lewis et al., IEEE Journal
+of Solid-State Circuits, 1992), and the flip-around MDAC with early clocks for
+bottom-plate sampling follows its section IV. The correction logic only adds,
+so codes 0 and 255 exercise the no-change and the add path of every stage.
+Every comparator fires as its stage's early phase falls, together with the
+top plates, while the previous stage still holds its residue in closed loop.
 
 ```
-VINP/VINN -> [stage 1] -> [stage 2] -> ... -> [stage 6] -> [dummy load + flash]
+VINP/VINN -> [stage 1] -> [stage 2] -> ... -> [stage 6] -> [sampling load + flash]
                 |d1          |d2                 |d6            |d7
                 +------------+-------------------+--------------+--> adc_logic -> CODE[7:0], VALID
 CLK, PD  -> [phasegen] -> PH1, PH1E, PH2, PH2E and complements, CLKD, PDS, PRESET
@@ -25,49 +27,14 @@ VREFP/N  -> [ladder] -> taps 0.50 V to 0.70 V -> comparators
 
 ## 1. Results
 
-Every figure below was simulated on the schematic, with the kit's models,
-estimated wire loads and no mismatch, by `signoff sim signoff/adc.toml BENCH
---corner C` or by the signoff run of this tree in a clean clone on
-2026-12-21. The table names the run of each figure. Nothing here is from an
-extracted layout or from the model.
-
-| Row | Figure | Limit | Result | Run |
-|---|---|---|---|---|
-| residue_error | residue 45 ns into amplification | at most 0.3 %FS | 0.072 %FS at tt | `signoff sim ... residue --corner tt` |
-| phase_margin | differential loop margin | at least 60 deg | 85.2 deg at tt | `signoff sim ... loop --corner tt` |
-| cm_phase_margin | common-mode loop margin, both paths cut | at least 60 deg | 78.1 deg at tt | `signoff sim ... loop --corner tt` |
-| (loop) | A0 at both swing ends | 58 dB in the plan | 67.1 dB at tt | `signoff sim ... loop --corner tt` |
-| pd_current | sleep current, clock running | at most 2 uA | 3.0 uA at ff_hot with the first MDAC, comparator and bootstrap cells; 1.74 uA with the committed ones | `signoff sim ... pd --corner ff_hot`, before and after the leakage rework |
-
-The whole-converter rows (main_tt, ramp_error, active_power, wake_time) and
-the remaining corners of residue, loop and pd have no figure here yet. The
-clean-clone signoff run of this tree started all eight ramps first, and none
-had finished after 62 minutes, so this table holds no ramp, wake or corner
-figure. Those rows are not in the pending list, because no run has shown them
-missed. The next signoff run decides them.
-
-The rows of the model (SNDR, DNL, INL, missing codes, model agreement), the
-logic's bench, reset test and flow, the stage layout and the planted faults
-are not built yet. They stand in `signoff/pending` with every other open
-item, and CI prints that list.
-
-### 1.1 Run time
-
-The plan's budgets are 12 CPU minutes for a ramp and 5 for a wake-up run, and
-both are missed. A 500 ns slice of the ramp deck at tt (power-on into sleep,
-release and the first conversions) took 2.5 minutes on one core beside nine
-other runs. In the clean-clone signoff run, with eight runs side by side, a
-whole-converter bench cost 5 to 9 CPU minutes a simulated microsecond, so a
-20 MHz ramp (6.35 us) took about an hour and a 10 MHz ramp (12.4 us) well over
-an hour. These misses stand in the pending list. The first phase generator
-alone took 70% of the run time before it was rebuilt (see the design
-notes).
+RESULTS_PLACEHOLDER
 
 ## 2. Blocks
 
 The macro is built from the leaf blocks below, each a hand-written SPICE
 subcircuit on sg13_lv devices, cap_cmim and rppd. stage, flash and adc_core
-join them.
+join them. The stage is drawn (section 2.1); the other blocks are simulated as
+schematics with estimated wire loads.
 
 | Block | File | Contents |
 |---|---|---|
@@ -75,12 +42,12 @@ join them.
 | bias | `circuits/bias.sp` | high-swing cascode bias from 10 uA, VCMI replica, power-down switches, kick capacitors for a fast start |
 | bias_split | `circuits/bias_split.sp` | cascoded NMOS mirror, IBIAS to six 10 uA sinks, power-down shunt |
 | bootswitch | `circuits/bootswitch.sp` | bootstrapped NMOS switch pair with cascoded discharge |
-| mdac | `circuits/mdac.sp` | flip-around Cs = Cf = 150 fF a side with dummies, bootstrapped input, top-plate, flip and middle switches, break-before-make DAC decode |
-| comparator | `circuits/comparator.sp` | StrongARM with input and reference pairs, NOR hold latch |
-| ladder | `circuits/ladder.sp` | 8 x 2.5 kohm rppd string, both ends opened in sleep, decoupled taps |
-| phasegen | `circuits/phasegen.sp` | sg13g2_stdcell clock gate, two-flop wake-up count, non-overlapping PH1 and PH2 with early phases, RC-timed CLKD, PRESET |
+| mdac | `circuits/mdac.sp` | flip-around Cs = Cf = 150 fF a side with dummies, bootstrapped input and flip switches, plain NMOS top-plate switches at VCMI, middle switch, break-before-make DAC decode |
+| comparator | `circuits/comparator.sp` | StrongARM with input and reference pairs, NOR hold latch cleared by PD |
+| ladder | `circuits/ladder.sp` | 8 x 2.5 kohm rppd string, both ends opened in sleep, stage and flash taps decoupled |
+| phasegen | `circuits/phasegen.sp` | sg13g2_stdcell clock gate, two-flop wake-up count, non-overlapping PH1 and PH2 with early phases and their complements, RC-timed CLKD, PRESET |
 | stage | `circuits/stage.sp` | mdac, opamp, bias and two comparators |
-| flash | `circuits/flash.sp` | dummy seventh-stage mdac and three comparators |
+| flash | `circuits/flash.sp` | input switches, Cs and Cf of a seventh stage as stage 6's load, three comparators |
 | adc_core | `circuits/adc_core.sp` | the macro, with reference and common-mode decoupling |
 
 The logic `rtl/adc_logic.sv` captures the 15 decisions on CLKD, delays d1 to
@@ -88,23 +55,45 @@ d7 by 3, 2, 2, 1, 1, 0 and 0 cycles, and registers
 CODE = 64 d1 + 32 d2 + 16 d3 + 8 d4 + 4 d5 + 2 d6 + d7, 4.25 cycles after the
 sample. PDS clears it asynchronously. In the benches it runs in ngspice through
 d_cosim, built by Verilator with ngspice's vlnggen. The design review is in
-`doc/design_review.rst` and the failures met in design are in
-`doc/design_notes.rst`.
+`doc/design_review.rst`, the failures met in design in `doc/design_notes.rst`,
+and the block rows, mismatch runs and corner crossings in
+`doc/verification.rst`.
+
+### 2.1 Drawn stage
+
+`layout/stage.py` draws the stage with gdstk from the kit's PCells (nmos,
+pmos, cmim, rppd), made one at a time through KLayout, and wires them with
+explicit paths. Each of Cs and Cf is four 25 um2 units in a common-centroid
+pattern (ABBA, CDDC, DCCD, BAAB) inside a ring of 20 dummies. The op-amp input
+pair is interleaved finger by finger and each comparator pair is
+interdigitated. The GDS is built by `make layout` and never committed.
+
+![stage layout](doc/stage_layout.png)
+
+![MDAC array](doc/mdac_array.png)
 
 ## 3. Use
 
-Two commands do the whole set-up on a fresh machine of the project's kind.
+The commands below do the whole set-up on a fresh machine of the project's
+kind. A whole-converter bench costs about 40 CPU minutes a ramp, so the
+commands that run one say so before they start.
 
 | Command | What it does |
 |---|---|
-| `make ramp` | builds the logic, runs the whole converter at the typical corner and writes `build/ramp_tt.png` (codes against input) |
-| `make test` | what CI runs: builds the logic, runs the measurement tests and `signoff run signoff/adc.toml` |
+| `make ramp` | builds the logic, runs the whole converter at the typical corner at 10 MHz and 20 MHz (two runs side by side, about 45 minutes), and ends by naming `build/ramp_tt.png` (codes against input) and printing the ramp's figures |
+| `make test` | what CI runs: builds the logic and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/` |
 | `make block BENCH=opamp_ac CORNER=ss_hot` | one block bench at one corner |
 | `make bench BENCH=wake CORNER=ff_hot` | one converter bench at one corner |
+| `make speed` | benchmark: a 28-cycle slice of the ramp deck at tt, printing CPU seconds a clock cycle, timepoints, iterations and the share of device load |
+| `make speed_check` | a 20-sample slice at tt and ss_hot with the deck's settings and at reltol 1e-4, comparing every stage's residue |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make mismatch_ramp` | the tt ramp with two fixed mismatch seeds |
+| `make layout` | builds `build/gds/stage.gds` and the layout pictures |
 
 The project needs these tools, which the chip machine carries: ngspice 45
 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator (through ngspice's
-vlnggen), Python 3 with the packages of `requirements.txt`, and `signoff`, the
+vlnggen), KLayout with its Python module, Magic and Netgen for extraction and
+LVS, Python 3 with the packages of `requirements.txt`, and `signoff`, the
 sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means every failure is on the pending list,
 `signoff/pending`, which CI prints.
@@ -114,9 +103,10 @@ signed off. `SIGNOFF OPEN` means every failure is on the pending list,
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE |
+| `layout/` | the stage's layout script, its PCell helper and picture script |
 | `rtl/` | `adc_logic.sv`, alignment and add-only correction |
-| `benches/` | converter benches (ramp, wake, pd, residue, loop) and `blocks/` for block benches |
+| `benches/` | converter benches (ramp, wake, pd, residue, stage_residue, loop, startup) and `blocks/` for block benches |
 | `measure/` | Python measurement code read by the benches' post scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes |
-| `tests/` | measurement tests and their cases |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, verification, layout pictures |
+| `tests/` | measurement tests, their cases and the planted faults |
