@@ -111,6 +111,8 @@ signoff: $(LOGIC) layout
 	for config in $(CONFIGS); do \
 	    echo "=== signoff run $$config"; cat $(BUILD)/signoff_$$(basename $$config .toml).log; \
 	done; \
+	echo "=== results of signoff/adc.toml"; \
+	$(PYTHON) -m measure.results_table $(BUILD)/signoff/adc || status=1; \
 	exit $$status
 
 test: $(SETUP) $(LOGIC) pytest signoff

@@ -25,7 +25,8 @@ viera-pipe stage residue: drawn stage 1 residue 45 ns into amplification, loaded
 * early phase falls tlead ahead of its phase, the next phase rises tgap after,
 * the early phase rises tlag after its phase, and the early complement
 * rises teb_fall after its early phase falls and falls teb_rise before it
-* rises. tclk_phase stands for the clock gate and request logic.
+* rises. tclk_phase, the delay of the clock gate and request logic, is an
+* estimate and only shifts every phase against CLK.
 .param tedge      = 200p
 .param tclk_phase = 0.5n
 .param tlead      = 0.62n
@@ -106,8 +107,8 @@ Rpreb  preb_src PRESETB 200
 * Phases
 * -----------------------------------------------------------------------------
 * Each phase is a pulse from first_phase on. A complement is the rail ramp
-* less the pulse, so it is high through power-on and sleep. 200 ohm is about
-* the phase generator's driver.
+* less the pulse, so it is high through power-on and sleep. 200 ohm stands
+* in for the phase generator's drivers.
 Vclk   CLK 0 pulse(0 {vdd} {tclk0 - tedge / 2} {tedge} {tedge} {thalf - tedge} {tper})
 
 Vhigh  phase_rail 0 pwl(0 0 {tramp} {vdd})

@@ -313,3 +313,89 @@ and the fix that was applied. Entries are grouped by block.
    boost, so the input switch at ss_cold rose from 315 ohm to 362 ohm and
    the worst in-loop switch from 964 ohm to 1,250 ohm, still inside 400 ohm
    and 1.5 kohm.
+
+7. Drawn stage
+--------------
+
+7.1 Wire-load capacitors refused by LVS
+   LVS reported that the schematic holds ideal elements, because of the
+   kit's cparasitic wire loads. They were removed from the drawn blocks
+   (opamp, bias, mdac, bootswitch, comparator), whose extraction now carries
+   the wiring. The flash, ladder, phase generator and bias_split keep theirs.
+
+7.2 Minimum area, pin boxes and notches
+   DRC found Metal3 and Metal4 under minimum area on short tracks and via
+   pads, Metal1 under minimum area on 0.3 um drains, a pin box past the end
+   of its wire (Pin.f_M4) and a Metal3 notch between two via pads 0.38 um
+   apart. Tracks now have a minimum length, stack pads are 0.40 um, drain
+   pads are taller, pin boxes take the wire width, and channel tracks are
+   0.29 um wide.
+
+7.3 Coupling between long spines
+   The first floorplan gave a residue error of 39.3 %FS at tt on the
+   extraction, a constant +108 mV. Long neighbouring Metal4 spines coupled
+   OUTN to OUTP by 63 fF, INN to OUTP by 63 fF and DL to SUMN by 26.5 fF.
+   Shields on every track then put about 370 fF on each summing node
+   (5.8 %FS), and shielding only the summing nodes left a far spine field
+   that coupled the cascode and boost nodes (1.30 %FS, settling with about
+   8 ns). Local Metal4 risers, and a first row above the array holding every
+   device on SUMP and SUMN, so that the summing nodes never leave it, brought
+   the error to 0.09 %FS at tt.
+
+7.4 Extracted comparators deciding wrongly
+   The stage bench with bench-driven phases showed decisions of 0 at
+   +0.11 V and +0.15 V at tt on the extraction. Tracks were ordered by first
+   use, which coupled the P and N comparator nodes unequally, and the low
+   comparator's input pair was split over two rows. Each comparator now has
+   a row of its own, and its pairs (inputs, taps, dl and dr, ol and or, sl and
+   sr) lie on neighbouring tracks between VSSA shields. The earlier extracted
+   figure had looked better only because those wrong decisions skipped the
+   middle DAC level.
+
+7.5 Cf heavier than Cs on the N side
+   With the decisions right the extracted residue read 0.134 %FS at tt, a
+   gain error in the DAC term. The BFN riser ran 0.8 um beside the SUMN drop,
+   so Cf on the N side carried 0.77 fF more than Cs. A 3 um keep-out around
+   the summing-node drops brought tt to 0.062 %FS and ff_hot to 0.159 %FS.
+   Adjacent OUTP and OUTN tracks with no shield between them coupled 38 fF
+   and were dropped, and shielding OUTP and OUTN made them symmetric without
+   moving the figure, so that was dropped too.
+
+8. Benches and measures
+-----------------------
+
+8.1 Wake measure passing a converter that never wakes
+   The wake measure judged settling only against the median of the last
+   codes, so codes stuck at 0 read 0.01 us. It now fails when the settled
+   code is more than 1 LSB from the ideal code of the held input, with test
+   cases for an all-zero and a frozen record.
+
+8.2 Boost loops with no port to break
+   No port of opamp_core lies inside a boost loop, so the loop bench holds
+   copies of the core with one boost loop broken each. A guard compares each
+   copy's differential loop gain with the real core's at every output level
+   and withholds the boost margin if they differ by more than 1%. It caught
+   a copy that had kept the wire loads after they left the core (16.3%).
+
+8.3 Operating point of the loop bench with whole MDACs
+   With real mdac instances each AC operating point took 15 s to 40 s of
+   gmin stepping, 8.5 minutes a corner or more, and a node set helped only
+   when it held nearly every node. The bench builds the in-loop network from
+   the mdac's switch devices without the decode, and measures the boosted
+   gate voltages by clocking one real mdac through a sample and an
+   amplification in the same deck.
+
+8.4 Servo inductors in a transient
+   The 1e9 H servo inductors of the loop bench stopped its transient at the
+   first timepoint (trouble with node vdda). They are set to 1 nH for the
+   transient and restored for the AC runs.
+
+8.5 Stage-gain bench with floating summing nodes
+   The stage-gain block bench failed its operating point, because both
+   MDACs' summing nodes float while their top plates are open. 1 Gohm paths
+   to VCMI and VCM in that bench alone fix it.
+
+8.6 Thresholds read on the step grid
+   comparator_thresholds first ramped up and down on the same 5 mV grid, so
+   the hysteresis always read one step. A 25 ns hold at the top puts the
+   down ramp half a step off.

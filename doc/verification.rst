@@ -256,6 +256,83 @@ comparison, which cannot come before PDS falls. PDS falls at least 150 ns
 after PD, so ``ladder_wake`` is held to 150 ns. ``pds_release_a`` has PD
 falling 1 ns before a falling CLK edge and ``pds_release_b`` 1 ns after one.
 
+2.3 Rows after the ladder and comparator clock changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the run above, the flash taps T50 and T70 gained 1.5 pF of decoupling
+and the comparators moved to the early-phase complements, whose driver is
+now an OR2 and an inverter of eight. The ladder and comparator rows were run
+again on the changed circuits with ``signoff sim signoff/blocks.toml
+ladder_step --corner tt,ss_cold`` (and ``ss_hot,ff_hot``) with
+``--samples 0``, and with ``signoff sim signoff/blocks.toml
+comparator_thresholds -j 4``. The table gives those figures. The other rows
+of sections 2.1, 3 and 4 were not run again on the changed circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ladder_tau (ns)
+     - <= 30
+     - 17.9
+     - 22.7
+     - 22.2
+     - 14.5
+   * - ladder_wake (ns)
+     - <= 150
+     - 118.6
+     - 148.0
+     - 147.1
+     - 96.7
+   * - ladder_kick (mV)
+     - <= 1
+     - 0.50
+     - 0.44
+     - 0.53
+     - 0.60
+   * - comparator_offset_high, sigma (mV)
+     - <= 15
+     - 9.62
+     -
+     - 10.85
+     -
+   * - comparator_offset_low, sigma (mV)
+     - <= 15
+     - 5.96
+     -
+     - 6.95
+     -
+   * - stage_threshold, worst (mV)
+     - <= 70
+     - 21.7 at tt and ss_hot together
+     -
+     -
+     -
+   * - flash_threshold, worst (mV)
+     - <= 50
+     - 39.7 at tt and ss_hot together
+     -
+     -
+     -
+   * - ladder_tap_error, worst (mV)
+     - <= 12.5
+     - 2.96 at tt and ss_hot together
+     -
+     -
+     -
+
+The decoupled flash taps bring the flash threshold error from 90.3 mV to
+39.7 mV. The high comparator's offset sigma fell from 16.2 mV to 10.9 mV in
+the same runs; the cause was not isolated.
+The ladder's wake-up is 148 ns at ss_cold against its 150 ns, so the larger
+decoupling leaves 2 ns of margin there.
+
 3. Mismatch
 -----------
 
