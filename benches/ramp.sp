@@ -55,7 +55,7 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 * circuit. xtrtol_tran sets it back after the power-on, which runs at
 * trtol 1 because the latches stall the solver while the rail ramps. It is
 * off, because with 7 the 20-sample slices of make speed_check still stopped
-* with 'timestep too small' mid-run, at 3.05 us at tt and 3.5 us at ss_hot.
+* with 'timestep too small' mid-run (3.05 us into the tt slice).
 .param reltol_tran = 1e-3
 .param xtrtol_tran = 0
 .csparam reltol_tran = {reltol_tran}

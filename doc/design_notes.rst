@@ -248,10 +248,48 @@ and the fix that was applied. Entries are grouped by block.
    once. On a 600 ns slice at tt this took 922 accepted timepoints and
    105 CPU seconds, against 1,516 and 172 s without xtrtol, and xtrtol 12
    stopped at 150 ns. The 20-sample slices of make speed_check then stopped
-   mid-run as well, at 3.05 us at tt and at 3.5 us at ss_hot, so xtrtol is
+   mid-run as well, at 3.5 us at ss_hot before the comparator fix of 3.6 and
+   at 3.05 us at tt after it, so xtrtol is
    left off (xtrtol_tran = 0) and the deck keeps the parameter for further
    trials. A whole-converter bench that stops fails its rows, so no setting
    that stalls at any corner can be kept.
+
+5.6.1 Cost of a clock cycle, before and after
+   make speed runs a 28-cycle slice of the ramp deck at tt (power-on,
+   wake-up and ten conversions) at 10 MHz and at 20 MHz. The table gives
+   both runs of the deck of the first cut (with rusage added) and of this
+   tree, whose converter benches simulate the extracted stage. CPU seconds
+   depend on what else the machine runs, so the load average is given, and
+   the timepoints and iterations, which do not, are given beside them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Load average
+        - CPU s a cycle (10, 20 MHz)
+        - Accepted timepoints
+        - Iterations
+        - Device load, matrix
+      * - first cut
+        - 4 to 6 on 8 cores
+        - 22.6, 21.9
+        - 10,610, 9,811
+        - 51,640, 49,370
+        - 85%, 12%
+      * - this tree, extracted stage
+        - 12 on 8 cores
+        - 43.4, 41.6
+        - 11,840, 11,150
+        - 56,820, 55,190
+        - 76%, 20%
+
+   The extracted stage adds about 10% to the timepoints and iterations, and
+   its coupling capacitors raise the matrix share from 12% to 20%. The
+   20-sample slices of make speed_check on the schematic stage cost 23.9 and
+   22.8 CPU seconds a cycle at tt and ss_hot (load about 8), 16.9 at tt with
+   xtrtol 4 and 11.8 at ss_hot with xtrtol 7. No setting reached the 7 CPU
+   seconds a cycle of the plan.
 
 5.7 Flash dummy heavier than its job
    The dummy seventh stage in front of the flash was a whole MDAC with its
