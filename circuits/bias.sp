@@ -54,5 +54,4 @@ XSBP  VBP  PDB  VDDA VDDA sg13_lv_pmos w=2u   l=0.13u ng=1   ; PMOS gates to VDD
 XSCN  VCN  PD   VSSA VSSA sg13_lv_nmos w=1u   l=0.13u ng=1
 XSCM  VCMI PD   VSSA VSSA sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* wiring to the op-amp
 .ends bias

@@ -48,11 +48,9 @@ Xbuf_ln sl ol VSSA VSSA sg13_lv_nmos w=0.74u l=0.13u ; equal, state-free load on
 Xbuf_lp sl ol VDDA VDDA sg13_lv_pmos w=0.6u  l=0.25u ; gate area of the cell PMOS, a tenth of its leak
 Xbuf_rn sr or VSSA VSSA sg13_lv_nmos w=0.74u l=0.13u ; as Xbuf_ln
 Xbuf_rp sr or VDDA VDDA sg13_lv_pmos w=0.6u  l=0.25u ; as Xbuf_lp
-* PD clears OUT, so the decisions are defined at power-on and in sleep.
-* Without it the latch has no preferred state while the rail ramps, and
-* ngspice stalls on it at ss_cold.
+* PD clears OUT, so the decisions and the DAC code they set are defined at
+* power-on and in sleep.
 Xsr_q  OUT  PD OUTB sr VDDA VSSA sg13g2_nor3_1 ; sr next to the output, PD on the rail side
 Xsr_qb OUTB sl OUT  VDDA VSSA sg13g2_nor2_1    ; holds through reset, drives 20 fF
-
 
 .ends comparator

@@ -17,7 +17,6 @@ XDM2   VSSA VSSA cap_cmim w=10u l=10u                           ; array dummy
 XDM3   VSSA VSSA cap_cmim w=10u l=10u                           ; array dummy
 XDM4   VSSA VSSA cap_cmim w=10u l=10u                           ; array dummy
 
-
 * -----------------------------------------------------------------------------
 * Sampling
 * -----------------------------------------------------------------------------

@@ -72,7 +72,6 @@ XBP10 BTP2 VCMI   TAIL VSSA sg13_lv_nmos w=1.75u l=0.4u  ng=1
 XIP   INP  PRESET VCMI VSSA sg13_lv_nmos w=0.5u  l=0.13u ng=1   ; small, sits on the summing node
 XIN   INN  PRESET VCMI VSSA sg13_lv_nmos w=0.5u  l=0.13u ng=1   ; matched to XIP
 
-* wiring
 .ends opamp_core
 
 * -----------------------------------------------------------------------------
