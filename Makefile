@@ -112,7 +112,7 @@ signoff: $(LOGIC) layout
 	    echo "=== signoff run $$config"; cat $(BUILD)/signoff_$$(basename $$config .toml).log; \
 	done; \
 	echo "=== results of signoff/adc.toml"; \
-	$(PYTHON) -m measure.results_table $(BUILD)/signoff/adc || status=1; \
+	$(PYTHON) -m measure.results_table $(BUILD)/signoff/adc $(BUILD)/signoff/blocks $(BUILD)/signoff/stage || status=1; \
 	exit $$status
 
 test: $(SETUP) $(LOGIC) pytest signoff

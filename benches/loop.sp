@@ -572,5 +572,6 @@ if $copy_error_worst < 1
 else
   echo "the broken-loop copy differs from opamp_core, so no boost margin is given"
 end
+rusage all
 .endc
 .end

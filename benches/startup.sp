@@ -130,5 +130,6 @@ else
   let window_us = (t[last] - trelease)*1e6
   echo "bias_settle_us = $&window_us"
 end
+rusage all
 .endc
 .end

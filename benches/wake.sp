@@ -55,5 +55,6 @@ let clkd = v(CLKD)
 let code = v(code)
 let valid = v(VALID)
 wrdata wake.txt pd clkd code valid
+rusage all
 .endc
 .end

@@ -45,6 +45,7 @@ def run_minutes(spec_folder, bench):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="README results table from a signoff run")
     parser.add_argument("out_folder", help="signoff's out folder, for example build/signoff/adc")
+    parser.add_argument("others", nargs="*", help="out folders of further configurations, for their CPU time")
     args = parser.parse_args(argv)
 
     out = Path(args.out_folder)
@@ -91,6 +92,19 @@ def main(argv=None):
         total += sum(minutes.values())
     print()
     print(f"CPU minutes of these runs in all: {total:.0f}")
+
+    if args.others:
+        print()
+        print("| Configuration | ngspice runs | CPU minutes |")
+        print("|---|---|---|")
+        for folder in [out] + [Path(other) for other in args.others]:
+            runs = []
+            for log in sorted((folder / "spec").glob("*/*/run.log")):
+                try:
+                    runs.append(read_usage(log)["cpu_s"] / 60)
+                except RecordError:
+                    continue
+            print(f"| {folder.name} | {len(runs)} | {sum(runs):.0f} |")
     return 0
 
 

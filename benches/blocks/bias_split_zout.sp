@@ -31,5 +31,6 @@ let zout_mohm = 0.2/(i05 - i07)/1e6
 let zout_wide_mohm = 0.4/(i04 - i08)/1e6
 print out_ua zout_mohm zout_wide_mohm
 print v(ibias)[0]
+rusage all
 .endc
 .end

@@ -111,5 +111,6 @@ print idd_opamp_ua idd_bias_ua split_out_ua
 print wake_vbp_ns wake_vcp_ns wake_vcn_ns wake_vcmi_ns wake_lg_ns wake_ns
 print release_vcmi_pct release_vcn_pct release_vbp_pct
 print v(vbp)[last] v(vcp)[last] v(vcn)[last] v(vcmi)[last] v(outp)[last] v(outn)[last]
+rusage all
 .endc
 .end

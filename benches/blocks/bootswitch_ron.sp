@@ -281,5 +281,6 @@ meas tran vsup find v(vdda) at=1n
 let stress_margin_mv = (vsup + 0.1 - vmax_stress_v) * 1000
 echo "stress_margin_mv = $&stress_margin_mv"
 echo "vmax_nbulk_v = $&vmax_nbulk_v"
+rusage all
 .endc
 .end

@@ -63,5 +63,6 @@ let idd_reset_na = -idd_reset * 1e9
 let idd_held_na  = -idd_held * 1e9
 echo "idd_reset_na = $&idd_reset_na"
 echo "idd_held_na = $&idd_held_na"
+rusage all
 .endc
 .end

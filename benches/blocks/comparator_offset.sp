@@ -57,5 +57,6 @@ let offset_mv = ((vd_up + vd_dn) / 2 - vth) * 1000
 let hyst_mv   = (vd_up - vd_dn) * 1000
 echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
+rusage all
 .endc
 .end

@@ -170,5 +170,6 @@ echo "error_flash3_mv = $&error_3"
 echo "hyst_max_mv = $&hyst_max_mv"
 echo "stage_threshold_mv = $&stage_threshold_mv"
 echo "flash_threshold_mv = $&flash_threshold_mv"
+rusage all
 .endc
 .end

@@ -127,5 +127,6 @@ let kd[1] = abs((b65 - b55) - (f65 - f55))
 let kick_resid_diff_mv = 1000 * vecmax(kd)
 echo "kick_resid_mv = $&kick_resid_mv"
 echo "kick_resid_diff_mv = $&kick_resid_diff_mv"
+rusage all
 .endc
 .end

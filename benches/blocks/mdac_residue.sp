@@ -149,5 +149,6 @@ let short = onpp*onpn + onnp*onnn + onpp*onz*onnn + onnp*onz*onpn
 meas tran overlap integ short from=1n to=799n
 let bbm_overlap_ps = overlap*1e12
 echo "bbm_overlap_ps = $&bbm_overlap_ps"
+rusage all
 .endc
 .end

@@ -149,5 +149,6 @@ meas tran overlap integ short from=301n to=1099n
 let bbm_overlap_ps = overlap*1e12
 echo "bbm_overlap_ps = $&bbm_overlap_ps"
 meas tran vcmi_v avg v(vcmi) from=300n to=1100n
+rusage all
 .endc
 .end

@@ -114,5 +114,6 @@ foreach r ron_refp_p ron_refn_n ron_refn_p ron_refp_n
   end
 end
 echo "ron_loop_max_ohm = $&ron_loop_max_ohm"
+rusage all
 .endc
 .end

@@ -178,5 +178,6 @@ echo "cm_pm_middle_deg = $&cm_pm_middle"
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "idd_ua = $&op1.idd_ua"
 echo "bias_idd_ua = $&op1.bias_idd_ua"
+rusage all
 .endc
 .end

@@ -95,5 +95,6 @@ echo "err_40ns_pct = $&err_40ns_pct"
 echo "drift_mv = $&drift_mv"
 echo "out_cm = $&out_cm"
 echo "idd_ua = $&idd_ua"
+rusage all
 .endc
 .end

@@ -192,5 +192,6 @@ echo "sleep_b_drop_mv = $&sleep_b_drop_mv"
 meas tran idd_run avg i(Vdd) from=1000n to=1200n
 let idd_run_ua = -idd_run * 1e6
 echo "idd_run_ua = $&idd_run_ua"
+rusage all
 .endc
 .end

@@ -155,5 +155,6 @@ echo "gain_spread_pct = $&gain_spread_pct"
 echo "error_pct_fs = $&error_pct_fs"
 echo "shape_pct_fs = $&shape_pct_fs"
 echo "amp_offset_mv = $&amp_offset_mv"
+rusage all
 .endc
 .end
