@@ -47,7 +47,7 @@ $(LOGIC): rtl/adc_logic.sv
 RAMP_RUNS = $(BUILD)/ramp/spec/ramp
 
 ramp: $(SETUP) $(LOGIC) layout
-	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about 45 minutes"
+	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about an hour"
 	-signoff sim $(CONFIG) ramp --corner $(CORNER) --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1
 	$(PYTHON) -m measure.plot_ramp $(RAMP_RUNS)/$(CORNER)/codes.txt $(BUILD)/ramp_$(CORNER).png
 	@grep -E "^ramp |^row " $(BUILD)/ramp.log
@@ -97,14 +97,16 @@ speed_check: $(SETUP) $(LOGIC)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side, the converter's on most of the
-# cores, and each log is printed once all have finished.
+# The three configurations run side by side and each log is printed once
+# all have finished. The converter's runs take one and a half times the
+# cores, so that the four wake-up runs start beside the eight ramps instead
+# of after them.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: $(LOGIC) layout
 	@pids=""; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    cores=2; [ $$name = adc ] && cores=$$(nproc); \
+	    cores=2; [ $$name = adc ] && cores=$$(( $$(nproc) * 3 / 2 )); \
 	    signoff run $$config -j $$cores > $(BUILD)/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
