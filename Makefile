@@ -47,7 +47,7 @@ $(LOGIC): rtl/adc_logic.sv
 RAMP_RUNS = $(BUILD)/ramp/spec/ramp
 
 ramp: $(SETUP) $(LOGIC) layout
-	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about an hour"
+	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about 90 minutes"
 	-signoff sim $(CONFIG) ramp --corner $(CORNER) --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1
 	$(PYTHON) -m measure.plot_ramp $(RAMP_RUNS)/$(CORNER)/codes.txt $(BUILD)/ramp_$(CORNER).png
 	@grep -E "^ramp |^row " $(BUILD)/ramp.log

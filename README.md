@@ -128,12 +128,12 @@ interdigitated. The GDS is built by `make layout` and never committed.
 ## 3. Use
 
 The commands below do the whole set-up on a fresh machine of the project's
-kind. A whole-converter ramp costs about an hour of CPU, so the
+kind. A whole-converter ramp costs about 90 CPU minutes, so the
 commands that run one say so before they start.
 
 | Command | What it does |
 |---|---|
-| `make ramp` | builds the logic, runs the whole converter at the typical corner at 10 MHz and 20 MHz (two runs side by side, about an hour), and ends by naming `build/ramp_tt.png` (codes against input) and printing the ramp's figures |
+| `make ramp` | builds the logic, runs the whole converter at the typical corner at 10 MHz and 20 MHz (two runs side by side, about 90 minutes), and ends by naming `build/ramp_tt.png` (codes against input) and printing the ramp's figures |
 | `make test` | what CI runs: builds the logic and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/` |
 | `make block BENCH=opamp_ac CORNER=ss_hot` | one block bench at one corner |
 | `make bench BENCH=wake CORNER=ff_hot` | one converter bench at one corner |
