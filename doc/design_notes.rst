@@ -288,8 +288,10 @@ and the fix that was applied. Entries are grouped by block.
    its coupling capacitors raise the matrix share from 12% to 20%. The
    20-sample slices of make speed_check on the schematic stage cost 23.9 and
    22.8 CPU seconds a cycle at tt and ss_hot (load about 8), 16.9 at tt with
-   xtrtol 4 and 11.8 at ss_hot with xtrtol 7. No setting reached the 7 CPU
-   seconds a cycle of the plan.
+   xtrtol 4 and 11.8 at ss_hot with xtrtol 7. In the clean-clone CI run the
+   ramps on the extracted stage took 82 to 93 CPU minutes for 118 cycles,
+   42 to 47 CPU seconds a cycle. No setting reached the 7 CPU seconds a
+   cycle of the plan.
 
 5.7 Flash dummy heavier than its job
    The dummy seventh stage in front of the flash was a whole MDAC with its
