@@ -97,16 +97,14 @@ speed_check: $(SETUP) $(LOGIC)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side and each log is printed once
-# all have finished. The converter's runs take one and a half times the
-# cores, so that the four wake-up runs start beside the eight ramps instead
-# of after them.
+# The three configurations run side by side, the converter's on every core,
+# and each log is printed once all have finished.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: $(LOGIC) layout
 	@pids=""; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    cores=2; [ $$name = adc ] && cores=$$(( $$(nproc) * 3 / 2 )); \
+	    cores=2; [ $$name = adc ] && cores=$$(nproc); \
 	    signoff run $$config -j $$cores > $(BUILD)/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
