@@ -30,16 +30,21 @@ ROWS = [
 BENCHES = ["ramp", "wake", "pd", "residue", "loop", "startup"]
 
 
-def run_minutes(spec_folder, bench):
-    """CPU minutes of each run of a bench from ngspice's rusage, keyed by the
-    run folder's name. A run whose log has no rusage figure is left out."""
+def cpu_minutes(logs):
+    """CPU minutes of each ngspice log from its rusage, keyed by its run
+    folder. A log with no rusage figure is left out."""
     minutes = {}
-    for folder in sorted((spec_folder / bench).glob("*")):
+    for log in sorted(logs):
         try:
-            minutes[folder.name] = read_usage(folder / "run.log")["cpu_s"] / 60
+            minutes[log.parent] = read_usage(log)["cpu_s"] / 60
         except RecordError:
             continue
     return minutes
+
+
+def run_minutes(spec_folder, bench):
+    """CPU minutes of each run of a bench, keyed by the run folder's name."""
+    return {folder.name: value for folder, value in cpu_minutes((spec_folder / bench).glob("*/run.log")).items()}
 
 
 def main(argv=None):
@@ -98,12 +103,7 @@ def main(argv=None):
         print("| Configuration | ngspice runs | CPU minutes |")
         print("|---|---|---|")
         for folder in [out] + [Path(other) for other in args.others]:
-            runs = []
-            for log in sorted((folder / "spec").glob("*/*/run.log")):
-                try:
-                    runs.append(read_usage(log)["cpu_s"] / 60)
-                except RecordError:
-                    continue
+            runs = list(cpu_minutes((folder / "spec").glob("*/*/run.log")).values())
             print(f"| {folder.name} | {len(runs)} | {sum(runs):.0f} |")
     return 0
 
