@@ -147,7 +147,7 @@ crossings:
 # without mismatch and then with seeds 1 and 2. fclk is pinned to 10 MHz so
 # that the 20 MHz row adds no run of its own.
 
-mismatch_ramp: $(SETUP) $(LOGIC)
+mismatch_ramp: $(SETUP) $(LOGIC) layout
 	signoff sim $(CONFIG) ramp --corner tt --samples 2 --at fclk=1e7 -j 2 \
 	    --out $(BUILD)/mismatch_ramp
 

@@ -494,6 +494,39 @@ Note that the kit's MOS statistical model adds an area-independent spread of
 2 nm to every channel length and 4 nm to every width, which weighs most on
 devices of minimum length.
 
+3.4 Converter ramp
+~~~~~~~~~~~~~~~~~~
+
+``make mismatch_ramp`` runs the ramp deck at tt and 10 MHz once without
+mismatch and once with each of the fixed seeds 1 and 2, on the extracted
+stage. The table gives the three runs of commit 22e4a1a. Both seeds miss
+the ramp row's 1.5 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Worst error (LSB)
+     - Mean error (LSB)
+     - Active power (mW)
+   * - no mismatch
+     - 1
+     - 0.01
+     - 0.932
+   * - seed 1
+     - 2
+     - -1.42
+     - 0.952
+   * - seed 2
+     - 2
+     - -0.84
+     - 0.928
+
+The mean error moves by up to 1.4 LSB, so the misses are mostly an offset
+of the converter, which the stage offset row (+-34 mV over 8 seeds at the
+stage output) points to as well. Where the offset comes from within the
+converter was not run down, and the miss is on the pending list.
+
 4. Corner crossings
 -------------------
 
@@ -750,8 +783,6 @@ The following runs belong to this block set and were not made.
 * Mismatch at ss_cold and ff_hot, and stage mismatch at any corner but tt.
 * ``comparator_dec`` as a row. The comparator's decision-time budget (3 ns
   at 10 mV at ss_cold) is judged only in the crossings of section 4.
-* ``make mismatch_ramp``, the tt ramp with mismatch seeds 1 and 2. It runs
-  the ramp once without mismatch as well, since the ramp rows hold no samples.
 * The flash with decoupled taps, beyond the diagnostic of section 3.2.
 * ``bias_wake``, ``bias_split_zout`` and ``comparator_dec`` at the four
   sign-off corners, except ``bias_split_zout`` as quoted in section 4.
