@@ -69,12 +69,12 @@ bench: $(SETUP) $(LOGIC)
 SLICE_RUNS = $(BUILD)/speed/spec/ramp
 CHECK_RUNS = $(BUILD)/speed_check
 
-speed: $(SETUP) $(LOGIC)
+speed: $(SETUP) $(LOGIC) layout
 	@echo "speed: two ramp slices at tt, about 10 CPU minutes"
 	-signoff sim $(CONFIG) ramp --corner tt --at samples=10 --out $(BUILD)/speed > $(BUILD)/speed.log 2>&1
 	@for run in $(SLICE_RUNS)/*/; do echo "$$run"; $(PYTHON) -m measure.speed cost $$run || exit 1; done
 
-speed_check: $(SETUP) $(LOGIC)
+speed_check: $(SETUP) $(LOGIC) layout
 	@echo "speed_check: four ramp slices at 10 MHz, tt and ss_hot, about an hour on four cores"
 	-signoff sim $(CONFIG) ramp --corner tt,ss_hot --at samples=20 --at fclk=1e7 \
 	    --out $(CHECK_RUNS)/deck > $(BUILD)/speed_check_deck.log 2>&1 & \

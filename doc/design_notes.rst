@@ -253,6 +253,10 @@ and the fix that was applied. Entries are grouped by block.
    left off (xtrtol_tran = 0) and the deck keeps the parameter for further
    trials. A whole-converter bench that stops fails its rows, so no setting
    that stalls at any corner can be kept.
+   abstol 1e-10, vntol 1e-5 and chgtol 1e-13 together, set after reltol in
+   the ramp deck, stopped the make speed slice at tt with 'timestep too
+   small' 8.9 ns into the power-on (commit 19b39a7 with that one line
+   added, 10 MHz slice), so they are not kept either.
 
 5.6.1 Cost of a clock cycle, before and after
    make speed runs a 28-cycle slice of the ramp deck at tt (power-on,
