@@ -42,18 +42,22 @@ $(LOGIC): rtl/adc_logic.sv
 # Benches
 # -----------------------------------------------------------------------------
 
+# signoff/adc.toml carries the stage's layout key, so every converter bench
+# needs the GDS.
+CONVERTER := $(SETUP) $(LOGIC) layout
+
 # signoff sim exits non-zero while rows of the ramp bench are pending, so
 # ramp checks the codes table instead of that status.
 RAMP_RUNS = $(BUILD)/ramp/spec/ramp
 
-ramp: $(SETUP) $(LOGIC) layout
+ramp: $(CONVERTER)
 	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about 90 minutes"
 	-signoff sim $(CONFIG) ramp --corner $(CORNER) --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1
 	$(PYTHON) -m measure.plot_ramp $(RAMP_RUNS)/$(CORNER)/codes.txt $(BUILD)/ramp_$(CORNER).png
 	@grep -E "^ramp |^row " $(BUILD)/ramp.log
 	@echo "ramp: codes against input in $(BUILD)/ramp_$(CORNER).png, log in $(BUILD)/ramp.log"
 
-bench: $(SETUP) $(LOGIC)
+bench: $(CONVERTER)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
@@ -69,12 +73,12 @@ bench: $(SETUP) $(LOGIC)
 SLICE_RUNS = $(BUILD)/speed/spec/ramp
 CHECK_RUNS = $(BUILD)/speed_check
 
-speed: $(SETUP) $(LOGIC) layout
+speed: $(CONVERTER)
 	@echo "speed: two ramp slices at tt, about 10 CPU minutes"
 	-signoff sim $(CONFIG) ramp --corner tt --at samples=10 --out $(BUILD)/speed > $(BUILD)/speed.log 2>&1
 	@for run in $(SLICE_RUNS)/*/; do echo "$$run"; $(PYTHON) -m measure.speed cost $$run || exit 1; done
 
-speed_check: $(SETUP) $(LOGIC) layout
+speed_check: $(CONVERTER)
 	@echo "speed_check: four ramp slices at 10 MHz, tt and ss_hot, about an hour on four cores"
 	-signoff sim $(CONFIG) ramp --corner tt,ss_hot --at samples=20 --at fclk=1e7 \
 	    --out $(CHECK_RUNS)/deck > $(BUILD)/speed_check_deck.log 2>&1 & \
@@ -147,7 +151,7 @@ crossings:
 # without mismatch and then with seeds 1 and 2. fclk is pinned to 10 MHz so
 # that the 20 MHz row adds no run of its own.
 
-mismatch_ramp: $(SETUP) $(LOGIC) layout
+mismatch_ramp: $(CONVERTER)
 	signoff sim $(CONFIG) ramp --corner tt --samples 2 --at fclk=1e7 -j 2 \
 	    --out $(BUILD)/mismatch_ramp
 

@@ -499,8 +499,8 @@ devices of minimum length.
 
 ``make mismatch_ramp`` runs the ramp deck at tt and 10 MHz once without
 mismatch and once with each of the fixed seeds 1 and 2, on the extracted
-stage. The table gives the three runs of commit 22e4a1a. Both seeds miss
-the ramp row's 1.5 LSB.
+stage. The table gives the three runs of commit 22e4a1a, which took 75.8,
+77.2 and 73.6 CPU minutes. Both seeds miss the ramp row's 1.5 LSB.
 
 .. list-table::
    :header-rows: 1

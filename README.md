@@ -169,7 +169,7 @@ commands that run one say so before they start.
 | `make speed` | benchmark: a 28-cycle slice of the ramp deck at tt, printing CPU seconds a clock cycle, timepoints, iterations and the share of device load |
 | `make speed_check` | a 20-sample slice at tt and ss_hot with the deck's settings and at reltol 1e-4, comparing every stage's residue |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
-| `make mismatch_ramp` | the tt ramp with two fixed mismatch seeds, about 90 minutes on two cores |
+| `make mismatch_ramp` | the tt ramp with two fixed mismatch seeds, three ramps of about 75 CPU minutes, two and a half hours on two cores |
 | `make layout` | builds `build/gds/stage.gds` and the layout pictures |
 
 The project needs these tools, which the chip machine carries: ngspice 45
