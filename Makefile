@@ -12,7 +12,7 @@ SETUP   := $(BUILD)/.setup
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup logic pytest ramp bench block speed speed_check signoff test clean
+.PHONY: all setup logic reduced pytest ramp bench block speed speed_check signoff test clean
 
 all: logic
 
@@ -43,15 +43,22 @@ $(LOGIC): rtl/adc_logic.sv
 # -----------------------------------------------------------------------------
 
 # signoff/adc.toml carries the stage's layout key, so every converter bench
-# needs the GDS.
-CONVERTER := $(SETUP) $(LOGIC) layout
+# needs the GDS. Its benches simulate the stage's extraction with the fingers
+# of each transistor joined into one device with m (layout/reduce.py).
+REDUCED   := $(BUILD)/reduced/stage.spice
+CONVERTER := $(SETUP) $(LOGIC) layout reduced
+
+reduced: layout
+	signoff extract signoff/stage.toml stage > $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
+	mkdir -p $(BUILD)/reduced
+	$(PYTHON) layout/reduce.py $(BUILD)/extracted/stage.spice $(REDUCED)
 
 # signoff sim exits non-zero while rows of the ramp bench are pending, so
 # ramp checks the codes table instead of that status.
 RAMP_RUNS = $(BUILD)/ramp/spec/ramp
 
 ramp: $(CONVERTER)
-	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about 90 minutes"
+	@echo "ramp: whole converter at $(CORNER), 10 MHz and 20 MHz side by side, about an hour"
 	-signoff sim $(CONFIG) ramp --corner $(CORNER) --out $(BUILD)/ramp > $(BUILD)/ramp.log 2>&1
 	$(PYTHON) -m measure.plot_ramp $(RAMP_RUNS)/$(CORNER)/codes.txt $(BUILD)/ramp_$(CORNER).png
 	@grep -E "^ramp |^row " $(BUILD)/ramp.log
@@ -66,7 +73,7 @@ bench: $(CONVERTER)
 # speed is a benchmark, not a test: a slice of the ramp deck at tt (power-on,
 # wake-up and ten conversions, 28 clock cycles) at 10 MHz and at 20 MHz.
 # speed_check runs a 20-sample slice at 10 MHz, tt and ss_hot, with the
-# deck's settings and again at reltol 1e-4 without xtrtol, and compares
+# deck's settings and again at reltol 1e-4 and trtol 1, and compares
 # every stage's residue at the end of amplification. signoff sim exits non-zero
 # while rows are open, so its status is ignored here and the records are
 # checked instead.
@@ -83,12 +90,12 @@ speed_check: $(CONVERTER)
 	-signoff sim $(CONFIG) ramp --corner tt,ss_hot --at samples=20 --at fclk=1e7 \
 	    --out $(CHECK_RUNS)/deck > $(BUILD)/speed_check_deck.log 2>&1 & \
 	signoff sim $(CONFIG) ramp --corner tt,ss_hot --at samples=20 --at fclk=1e7 \
-	    --at reltol_tran=1e-4 --at xtrtol_tran=0 --out $(CHECK_RUNS)/tight > $(BUILD)/speed_check_tight.log 2>&1; \
+	    --at reltol_tran=1e-4 --at trtol_tran=1 --out $(CHECK_RUNS)/tight > $(BUILD)/speed_check_tight.log 2>&1; \
 	wait
 	@for corner in tt ss_hot; do \
 	    run=$$(ls -d $(CHECK_RUNS)/deck/spec/ramp/$${corner}_fclk_*/); \
 	    tight=$$(ls -d $(CHECK_RUNS)/tight/spec/ramp/$${corner}_fclk_*/); \
-	    echo "$$corner: deck settings, then reltol 1e-4 without xtrtol"; \
+	    echo "$$corner: deck settings, then reltol 1e-4 and trtol 1"; \
 	    $(PYTHON) -m measure.speed cost $$run || exit 1; \
 	    $(PYTHON) -m measure.speed cost $$tight || exit 1; \
 	    $(PYTHON) -m measure.speed compare $$run $$tight || exit 1; \
@@ -98,14 +105,14 @@ speed_check: $(CONVERTER)
 # Tests
 # -----------------------------------------------------------------------------
 
-pytest: $(SETUP)
+pytest: $(SETUP) $(LOGIC)
 	$(PYTHON) -m pytest -q tests
 
 # The three configurations run side by side, the converter's on every core,
 # and each log is printed once all have finished.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: $(LOGIC) layout
+signoff: $(LOGIC) layout reduced
 	@pids=""; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    cores=2; [ $$name = adc ] && cores=$$(nproc); \

@@ -4,6 +4,7 @@ viera-pipe pd: analog rail current in power-down
 * =============================================================================
 
 .include ../circuits/adc_core.sp
+.include common/loads.sp
 .include common/logic.sp
 .include common/supplies.sp
 

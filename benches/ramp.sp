@@ -4,7 +4,7 @@ viera-pipe ramp: whole converter on transistors, 100-sample staircase ramp
 * =============================================================================
 
 .include ../circuits/adc_core.sp
-.include common/logic.sp
+.include common/loads.sp
 .include common/supplies.sp
 
 * -----------------------------------------------------------------------------
@@ -51,17 +51,20 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 * -----------------------------------------------------------------------------
 * Simulator settings
 * -----------------------------------------------------------------------------
-* The bridges and d_cosim make ngspice cut trtol from 7 to 1 for the whole
-* circuit. xtrtol_tran sets it back after the power-on, which runs at
-* trtol 1 because the latches stall the solver while the rail ramps. It is
-* off, because with 7 the 20-sample slices of make speed_check still stopped
-* with 'timestep too small' mid-run (3.05 us into the tt slice).
+* The deck holds no XSPICE device. ngspice cuts trtol from 7 to 1 for the
+* whole circuit when it holds one, which doubles the timepoints of a ramp, so
+* adc_logic runs afterwards on the recorded decision lines (measure/replay.py).
+* The power-on runs at trtol 1, because the comparators' hold latches resolve
+* in weak inversion while the rail ramps, and at trtol 7 the wake deck stopped
+* there at ss_cold ('timestep too small' at node dh1, 11 ns).
 .param reltol_tran = 1e-3
-.param xtrtol_tran = 0
+.param trtol_tran  = 7
 .csparam reltol_tran = {reltol_tran}
-.csparam xtrtol_tran = {xtrtol_tran}
+.csparam trtol_tran  = {trtol_tran}
 
-.save v(CLK) v(vin) v(xadc.ph1e) v(xadc.ph1) v(xadc.ph2) v(CLKD) v(code)
+.save v(CLK) v(vin) v(xadc.ph1e) v(xadc.ph1) v(xadc.ph2) v(CLKD) v(PDS)
++     v(DH1) v(DH2) v(DH3) v(DH4) v(DH5) v(DH6) v(DL1) v(DL2) v(DL3) v(DL4) v(DL5) v(DL6)
++     v(DF1) v(DF2) v(DF3)
 +     i(Vdda) v(VDDA) v(win_start) v(win_stop)
 +     v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n)
 +     v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(xadc.r6p) v(xadc.r6n)
@@ -71,11 +74,10 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 set wr_singlescale
 set wr_vecnames
 option reltol = $&reltol_tran
+option trtol = 1
 stop when time > 90n
 run
-if xtrtol_tran > 0
-  set xtrtol = $&xtrtol_tran
-end
+option trtol = $&trtol_tran
 delete all
 resume
 rusage all
@@ -88,9 +90,9 @@ print analog_mw
 let clk = v(CLK)
 let ph1e = v(xadc.ph1e)
 let clkd = v(CLKD)
-let code = v(code)
 let vin = v(vin)
-wrdata ramp.txt clk vin ph1e clkd code
+wrdata ramp.txt clk vin ph1e clkd
+wrdata decisions.txt v(VDDA) v(CLKD) v(PDS) v(DH1) v(DH2) v(DH3) v(DH4) v(DH5) v(DH6) v(DL1) v(DL2) v(DL3) v(DL4) v(DL5) v(DL6) v(DF1) v(DF2) v(DF3)
 let ph1 = v(xadc.ph1)
 let ph2 = v(xadc.ph2)
 let res1 = v(xadc.r1p) - v(xadc.r1n)

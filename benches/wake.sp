@@ -4,7 +4,7 @@ viera-pipe wake: power-down release to settled codes, input held
 * =============================================================================
 
 .include ../circuits/adc_core.sp
-.include common/logic.sp
+.include common/loads.sp
 .include common/supplies.sp
 
 * -----------------------------------------------------------------------------
@@ -39,7 +39,12 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 +    DH1 DH2 DH3 DH4 DH5 DH6 DL1 DL2 DL3 DL4 DL5 DL6 DF1 DF2 DF3 CLKD PDS
 +    adc_core
 
-.save v(PD) v(CLKD) v(code) v(VALID)
+* No XSPICE device, so ngspice keeps trtol 7 after the power-on, which runs
+* at trtol 1 as in the ramp deck. adc_logic runs afterwards on the recorded
+* decision lines (measure/replay.py).
+.save v(PD) v(VDDA) v(CLKD) v(PDS)
++     v(DH1) v(DH2) v(DH3) v(DH4) v(DH5) v(DH6) v(DL1) v(DL2) v(DL3) v(DL4) v(DL5) v(DL6)
++     v(DF1) v(DF2) v(DF3)
 * A whole-converter run at reltol 1e-4 costs about 6 CPU minutes a simulated
 * microsecond. 1e-3 halves the timepoints, and codes are judged to 1 LSB
 * (3.1 mV), far above the error it allows.
@@ -49,12 +54,16 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 .control
 set wr_singlescale
 set wr_vecnames
+option trtol = 1
+stop when time > 90n
 run
+option trtol = 7
+delete all
+resume
 let pd = v(PD)
 let clkd = v(CLKD)
-let code = v(code)
-let valid = v(VALID)
-wrdata wake.txt pd clkd code valid
+wrdata wake.txt pd clkd
+wrdata decisions.txt v(VDDA) v(CLKD) v(PDS) v(DH1) v(DH2) v(DH3) v(DH4) v(DH5) v(DH6) v(DL1) v(DL2) v(DL3) v(DL4) v(DL5) v(DL6) v(DF1) v(DF2) v(DF3)
 rusage all
 .endc
 .end

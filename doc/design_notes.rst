@@ -287,7 +287,29 @@ and the fix that was applied. Entries are grouped by block.
         - 11,840, 11,150
         - 56,820, 55,190
         - 76%, 20%
+      * - extracted stage, logic inside, on a later machine
+        - 4 to 5 on 8 cores
+        - 71.0 (10 MHz only)
+        - 11,845
+        - 56,824
+        - 74%, 23%
+      * - logic replayed (5.6.2), same machine, side by side
+        - 4 to 5 on 8 cores
+        - 44.1 (10 MHz only)
+        - 5,946
+        - 31,384
+        - 74%, 23%
+      * - logic replayed, fingers joined (5.6.3), side by side
+        - 4 to 5 on 8 cores
+        - 28.5 (10 MHz only)
+        - 5,969
+        - 31,409
+        - 73%, 24%
 
+   The last three rows are 10 MHz slices at tt run with signoff sim and
+   --at samples=10 on this tree's decks. The later machine took 1.6 times
+   the CPU seconds of the earlier one for the same deck and iterations, so
+   only rows run side by side compare.
    The extracted stage adds about 10% to the timepoints and iterations, and
    its coupling capacitors raise the matrix share from 12% to 20%. The
    20-sample slices of make speed_check on the schematic stage cost 23.9 and
@@ -296,6 +318,42 @@ and the fix that was applied. Entries are grouped by block.
    ramps on the extracted stage took 82 to 93 CPU minutes for 118 cycles,
    42 to 47 CPU seconds a cycle. No setting reached the 7 CPU seconds a
    cycle of the plan.
+
+5.6.2 XSPICE devices in the converter decks
+   The bridges and d_cosim of adc_logic made ngspice cut trtol from 7 to 1
+   for the whole circuit, which roughly doubled the timepoints, and xtrtol,
+   which undoes the cut, stalled (5.6). The logic drives nothing back into
+   the analog part, so the ramp and wake decks now hold only its input
+   loads and record CLKD, PDS and the fifteen decisions. measure/replay.py
+   turns each recorded line into a piecewise-linear source that crosses
+   mid-supply when the line did, and runs adc_logic on them through the same
+   bridges and d_cosim. On the 10 MHz make speed slice at tt, run side by
+   side on 8 cores (load 4 to 5), the deck with the logic inside took
+   11,845 accepted timepoints, 56,824 iterations and 1,989 CPU seconds, and
+   the deck without it 5,946, 31,384 and 1,184 CPU seconds, 1.7 times less.
+   The replay of the first run's own record gave the same code as its
+   d_cosim at all 11,776 timepoints where both were settled, and the same
+   ten ramp codes. The power-on at trtol 7 did not stall in 10-sample ramp
+   slices at tt, ss_cold, ss_hot and ff_hot, which read 1 LSB each, but the
+   wake deck stopped 11 ns into it at ss_cold ('timestep too small' at node
+   dh1), where the hold latches resolve in weak inversion while the rail
+   ramps. Both decks now run the power-on at trtol 1, stop at 90 ns while
+   the macro sleeps, and resume at trtol 7. The wake run at ss_cold then
+   read 0.717 us, and tt, ss_hot and ff_hot read 0.712, 0.717 and 0.710 us,
+   as with the logic inside.
+
+5.6.3 Fingers extracted as separate devices
+   Magic lists each finger of a drawn transistor as a device of its own, so
+   the extracted stage held 393 MOS devices where the schematic wires 239
+   distinct ones, and every stage of the converter evaluated all 393.
+   layout/reduce.py joins fingers of one model and size on the same nets
+   into one device with m and sums their diffusion on each net. It keeps
+   every node and capacitor. The kit scales the mismatch sigma by
+   1/sqrt(m w l), so a joined device draws the mismatch of its whole area.
+   On the same 10 MHz slice at tt, side by side, the joined extraction took
+   799 CPU seconds against 1,234 with the timepoints and iterations within
+   0.4%, and moved the residues at the end of amplification by 0.014 mV in
+   stage 1 to 0.33 mV in stage 6, each stage's own error by 0.05 mV at most.
 
 5.7 Flash dummy heavier than its job
    The dummy seventh stage in front of the flash was a whole MDAC with its

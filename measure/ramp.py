@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from measure.record import RecordError, clock_edge, crossings, midlevel, read_columns
+from measure.replay import replay
 
 BITS = 8
 FULL_SCALE = 0.4
@@ -62,6 +63,8 @@ def ramp_error(vin, codes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ramp code error against the ideal quantiser")
     parser.add_argument("record", help="wrdata file with time, clk, vin, ph1e, clkd and code")
+    parser.add_argument("--decisions",
+                        help="decisions record; the code column then comes from adc_logic run on it")
     parser.add_argument("--first-clock", type=int, required=True,
                         help="rising CLK edge, from zero, after which the ramp's first sample falls")
     parser.add_argument("--samples", type=int, default=100)
@@ -69,7 +72,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        columns = read_columns(args.record, COLUMNS)
+        if args.decisions:
+            columns = read_columns(args.record, [name for name in COLUMNS if name != "code"])
+            code_time, code, _ = replay(args.decisions)
+            columns["code"] = np.interp(columns["time"], code_time, code)
+        else:
+            columns = read_columns(args.record, COLUMNS)
         instants, vin, codes = sample_codes(columns, args.first_clock, args.samples)
     except RecordError as error:
         print(f"ramp: {error}", file=sys.stderr)

@@ -10,6 +10,7 @@ import numpy as np
 
 from measure.ramp import ideal_code
 from measure.record import RecordError, crossings, midlevel, read_columns
+from measure.replay import replay
 
 COLUMNS = ["time", "pd", "clkd", "code"]
 SETTLED_CODES = 4
@@ -100,11 +101,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Wake-up time after power-down release")
     parser.add_argument("record", help="wrdata file with time, pd, clkd, code and, optionally, valid")
     parser.add_argument("--vin", type=float, required=True, help="held differential input, V")
+    parser.add_argument("--decisions",
+                        help="decisions record; code and VALID then come from adc_logic run on it")
     args = parser.parse_args(argv)
 
-    with_valid = has_column(args.record, "valid")
+    with_valid = bool(args.decisions) or has_column(args.record, "valid")
     try:
-        columns = read_columns(args.record, COLUMNS + (["valid"] if with_valid else []))
+        if args.decisions:
+            columns = read_columns(args.record, [name for name in COLUMNS if name != "code"])
+            code_time, code, valid = replay(args.decisions)
+            columns["code"] = np.interp(columns["time"], code_time, code)
+            columns["valid"] = np.interp(columns["time"], code_time, valid)
+        else:
+            columns = read_columns(args.record, COLUMNS + (["valid"] if with_valid else []))
         release = release_time(columns)
         edges, codes = codes_at_edges(columns)
         keep = edges > release

@@ -6,26 +6,7 @@
 .model to_digital adc_bridge in_low={0.3 * vdd} in_high={0.7 * vdd}
 .model to_analog dac_bridge out_low=0 out_high=1
 
-* Decision loads
-Cdh1 DH1 0 20f
-Cdh2 DH2 0 20f
-Cdh3 DH3 0 20f
-Cdh4 DH4 0 20f
-Cdh5 DH5 0 20f
-Cdh6 DH6 0 20f
-Cdl1 DL1 0 20f
-Cdl2 DL2 0 20f
-Cdl3 DL3 0 20f
-Cdl4 DL4 0 20f
-Cdl5 DL5 0 20f
-Cdl6 DL6 0 20f
-Cdf1 DF1 0 20f
-Cdf2 DF2 0 20f
-Cdf3 DF3 0 20f
-Cclkd CLKD 0 20f
-Cpds PDS 0 20f
-
-* Logic
+* Bridges and logic
 Abridge_in [CLKD PDS DH1 DH2 DH3 DH4 DH5 DH6 DL1 DL2 DL3 DL4 DL5 DL6 DF1 DF2 DF3]
 +          [d_clkd d_pds d_dh1 d_dh2 d_dh3 d_dh4 d_dh5 d_dh6 d_dl1 d_dl2 d_dl3 d_dl4 d_dl5 d_dl6 d_df1 d_df2 d_df3]
 +          to_digital

@@ -135,8 +135,11 @@ schematics with estimated wire loads.
 The logic `rtl/adc_logic.sv` captures the 15 decisions on CLKD, delays d1 to
 d7 by 3, 2, 2, 1, 1, 0 and 0 cycles, and registers
 CODE = 64 d1 + 32 d2 + 16 d3 + 8 d4 + 4 d5 + 2 d6 + d7, 4.25 cycles after the
-sample. PDS clears it asynchronously. In the benches it runs in ngspice through
-d_cosim, built by Verilator with ngspice's vlnggen. The design review is in
+sample. PDS clears it asynchronously. It runs in ngspice through d_cosim,
+built by Verilator with ngspice's vlnggen. The ramp and wake decks hold only
+its input loads and record its input lines, and `measure/replay.py` then runs
+it on those lines, because any XSPICE device in a deck makes ngspice cut
+trtol to 1 for the whole circuit (design notes, section 5.6.2). The design review is in
 `doc/design_review.rst`, the failures met in design in `doc/design_notes.rst`,
 and the block rows, mismatch runs and corner crossings in
 `doc/verification.rst`.
@@ -162,7 +165,7 @@ commands that run one say so before they start.
 
 | Command | What it does |
 |---|---|
-| `make ramp` | builds the logic, runs the whole converter at the typical corner at 10 MHz and 20 MHz (two runs side by side, about 90 minutes), and ends by naming `build/ramp_tt.png` (codes against input) and printing the ramp's figures |
+| `make ramp` | builds the logic, runs the whole converter at the typical corner at 10 MHz and 20 MHz (two runs side by side, about an hour), and ends by naming `build/ramp_tt.png` (codes against input) and printing the ramp's figures |
 | `make test` | what CI runs: builds the logic and the layout, runs the measurement tests and `signoff run` on every configuration in `signoff/` |
 | `make block BENCH=opamp_ac CORNER=ss_hot` | one block bench at one corner |
 | `make bench BENCH=wake CORNER=ff_hot` | one converter bench at one corner |
@@ -185,7 +188,7 @@ signed off. `SIGNOFF OPEN` means every failure is on the pending list,
 | Folder | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE |
-| `layout/` | the stage's layout script, its PCell helper and picture script |
+| `layout/` | the stage's layout script, its PCell helper, picture script and the finger join of its extraction |
 | `rtl/` | `adc_logic.sv`, alignment and add-only correction |
 | `benches/` | converter benches (ramp, wake, pd, residue, stage_residue, loop, startup) and `blocks/` for block benches |
 | `measure/` | Python measurement code read by the benches' post scripts |
