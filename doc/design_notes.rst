@@ -309,7 +309,9 @@ and the fix that was applied. Entries are grouped by block.
    The last three rows are 10 MHz slices at tt run with signoff sim and
    --at samples=10 on this tree's decks. The later machine took 1.6 times
    the CPU seconds of the earlier one for the same deck and iterations, so
-   only rows run side by side compare.
+   only rows run side by side compare. The CPU seconds of this table are
+   ngspice's analysis time, which this build counts in elapsed seconds
+   (8.7). These runs had a core each, so the two agree closely.
    The extracted stage adds about 10% to the timepoints and iterations, and
    its coupling capacitors raise the matrix share from 12% to 20%. The
    20-sample slices of make speed_check on the schematic stage cost 23.9 and
@@ -341,6 +343,20 @@ and the fix that was applied. Entries are grouped by block.
    the macro sleeps, and resume at trtol 7. The wake run at ss_cold then
    read 0.717 us, and tt, ss_hot and ff_hot read 0.712, 0.717 and 0.710 us,
    as with the logic inside.
+   make speed_check compared the deck at trtol 7 and reltol 1e-3 with the
+   same 20-sample slices at reltol 1e-4 and trtol 1, at 10 MHz, tt and
+   ss_hot, on the tree of commit 7071480 without its finger join. From PD's
+   fall on, the stage residues at the end of amplification moved by up to
+   0.05, 0.05, 0.17, 0.12, 0.26 and 0.57 mV at tt and 0.13, 0.29, 0.65,
+   1.54, 3.30 and 7.02 mV at ss_hot (stages 1 to 6). The largest at ss_hot
+   is one stage-3 difference doubled down the pipe, 0.65 mV referred to its
+   own stage and 0.08 mV to the input, where an LSB is 3.1 mV. This misses
+   the 0.1 mV kept for a setting, as the deck at trtol 1 did from stage 3 on
+   (1.07 mV in stage 6). The deck at trtol 1 does not fit CI's 120 minutes
+   (the try before this change timed out), so trtol 7 is kept and the miss
+   stays in the pending list. The slices at trtol 1 and reltol 1e-4 cost
+   183 and 175 CPU seconds a cycle, against 35 and 34 at the deck's
+   settings, run side by side.
 
 5.6.3 Fingers extracted as separate devices
    Magic lists each finger of a drawn transistor as a device of its own, so
@@ -501,3 +517,12 @@ and the fix that was applied. Entries are grouped by block.
    comparator_thresholds first ramped up and down on the same 5 mV grid, so
    the hysteresis always read one step. A 25 ns hold at the top puts the
    down ramp half a step off.
+
+8.7 Analysis time counted in elapsed seconds
+   The 'Total analysis time' of ngspice's rusage, which measure/speed.py and
+   the results generator read as CPU time, equals the 'Total elapsed time'
+   beside it. In the CI run of commit 7071480 a ramp printed 5,169 s while
+   ps read about 63 CPU minutes for it, because it shared 8 cores with up
+   to 14 runs. The figures are CPU time only where a run had a core to
+   itself. The CI figures in the README are taken from /usr/bin/time and ps,
+   and the mislabel stands in the pending list.

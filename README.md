@@ -29,11 +29,13 @@ VREFP/N  -> [ladder] -> taps 0.50 V to 0.70 V -> comparators
 
 Every figure in this section comes from one run of `.ci/run` (which runs
 `make test`) in a clean clone of this tree with an empty HOME, on
-2026-12-22, on a machine of 8 cores. It ran `signoff run` on the three
-configurations of `signoff/`. The converter benches of `signoff/adc.toml`
-simulate the extracted stage and the schematics of the other blocks with
-estimated wire loads, at each corner and without mismatch. Nothing here comes
-from the model, which is not built yet.
+2026-12-22, on a machine of 8 cores, from commit 7071480. It ran `signoff run`
+on the three configurations of `signoff/`. The converter benches of
+`signoff/adc.toml` simulate the extracted stage, with the fingers of each
+transistor joined (`layout/reduce.py`), and the schematics of the other blocks
+with estimated wire loads, at each corner and without mismatch. In the ramp
+and wake benches the logic runs on the recorded decisions after the transistor
+run (section 2). Nothing here comes from the model, which is not built yet.
 
 ### 1.1 Converter rows
 
@@ -52,10 +54,10 @@ the logic's rows are not built yet and stand in `signoff/pending`.
 | main_tt | Ramp code error, typical corner (LSB) | at most 1.5 | 1 |  |  |  | schematic |
 | ramp_error | Ramp code error, 100 samples (LSB) | at most 1.5 | 1 | 1 | 1 | 1 | schematic |
 | ramp_error_20m | Ramp code error at 20 MS/s (stretch) (LSB) | at most 1.5 | 1 | 2 | 4 | 2 | schematic |
-| active_power | Analog power at 10 MS/s (mW) | at most 1.7 | 0.9323 |  |  |  | schematic |
-| wake_time | Wake-up to codes within 1 LSB (us) | at most 1.0 | 0.7126 | 0.717 | 0.7167 | 0.7099 | schematic |
+| active_power | Analog power at 10 MS/s (mW) | at most 1.7 | 0.9324 |  |  |  | schematic |
+| wake_time | Wake-up to codes within 1 LSB (us) | at most 1.0 | 0.7125 | 0.7169 | 0.7166 | 0.7097 | schematic |
 | pd_current | Sleep current, clock running (uA) | at most 2.0 |  |  |  | 1.67 | schematic |
-| residue_error | Residue error 45 ns into amplification (%FS) | at most 0.3 | 0.066 | 0.1089 | 0.1632 | 0.1843 | schematic |
+| residue_error | Residue error 45 ns into amplification (%FS) | at most 0.3 | 0.066 | 0.1088 | 0.1632 | 0.1841 | schematic |
 | phase_margin | Differential loop phase margin (deg) | at least 60 | 87.11 | 93.58 | 90.51 | 85.97 | schematic |
 | cm_phase_margin | Common-mode loop phase margin (deg) | at least 60 | 80.23 | 84.6 | 81.91 | 80.93 | schematic |
 | boost_phase_margin | Cascode boost loop phase margin (deg) | at least 60 | 76.44 | 77.87 | 80.1 | 76.38 | schematic |
@@ -89,27 +91,35 @@ corner crossings are in `doc/verification.rst`.
 
 ### 1.4 Run time
 
-The whole of that `.ci/run` took 98 minutes on 8 cores and 774 CPU minutes
-(the shell's own count). The table below gives the CPU minutes of each run
-from ngspice's own account in its log. In that run the wake, loop and startup
-decks and the block decks did not yet print that account, so their cells are
-blank; the decks print it now. A ramp on the extracted stage costs 82 to
-93 CPU minutes for 118 clock cycles, about 42 to 47 CPU seconds a cycle,
-against the 7 of the plan (design notes, section 5.6.1), so the whole of CI
-is far beyond the 200 CPU minutes that a 2-core machine allows in
-120 minutes. Both misses stand in `signoff/pending`.
+The whole of that `.ci/run` took 97 minutes on 8 cores and 659 CPU minutes,
+counted by `/usr/bin/time`. Two other ngspice runs of `make speed_check`
+shared the machine for its first 65 minutes, so its elapsed time is longer
+than CI alone would take. The earlier deck, with the logic inside the
+transistor run and the stage's fingers apart, took 774 CPU minutes in CI on a
+machine that ran the same slice 1.6 times faster (design notes, section
+5.6.1).
+
+The table below gives the minutes of each run from ngspice's own account in
+its log. This build of ngspice counts that account in elapsed seconds, so a
+figure is the run's CPU time only where it had a core to itself. The eight
+ramps shared 8 cores with up to six other runs, and `ps` read about 63 CPU
+minutes for each of them near their end, against about 85 elapsed. A ramp
+of 118 clock cycles thus costs about 32 CPU seconds a cycle, against the 7 of
+the plan, and the whole of CI stays far beyond the 200 CPU minutes that a
+2-core machine allows in 120 minutes. Both misses stand in `signoff/pending`.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ramp | 88.5, 88.1 at 20 MHz | 93.4, 92.1 at 20 MHz | 85.8, 82.4 at 20 MHz | 85.0, 81.7 at 20 MHz |
-| wake |  |  |  |  |
-| pd |  |  |  | 1.0 |
-| residue | 4.4 | 4.5 | 4.0 | 4.0 |
-| loop |  |  |  |  |
-| startup |  |  |  |  |
+| ramp | 86.1, 83.2 at 20 MHz | 85.9, 85.2 at 20 MHz | 84.9, 81.5 at 20 MHz | 83.8, 81.1 at 20 MHz |
+| wake | 9.0 | 8.9 | 8.5 | 8.5 |
+| pd |  |  |  | 1.3 |
+| residue | 5.7 | 5.9 | 5.4 | 5.2 |
+| loop | 5.5 | 5.1 | 3.5 | 3.2 |
+| startup | 0.1 | 0.1 | 0.1 | 0.1 |
 
-The runs of the table took 715 CPU minutes in all. The four extracted
-residue runs of `signoff/stage.toml` took 17 CPU minutes more.
+The runs of the table took 748 such minutes, the 60 runs of
+`signoff/blocks.toml` 62 and the four extracted residue runs of
+`signoff/stage.toml` 43.
 
 ## 2. Blocks
 
@@ -160,7 +170,7 @@ interdigitated. The GDS is built by `make layout` and never committed.
 ## 3. Use
 
 The commands below do the whole set-up on a fresh machine of the project's
-kind. A whole-converter ramp costs about 90 CPU minutes, so the
+kind. A whole-converter ramp costs about an hour of CPU, so the
 commands that run one say so before they start.
 
 | Command | What it does |
@@ -172,7 +182,7 @@ commands that run one say so before they start.
 | `make speed` | benchmark: a 28-cycle slice of the ramp deck at tt, printing CPU seconds a clock cycle, timepoints, iterations and the share of device load |
 | `make speed_check` | a 20-sample slice at tt and ss_hot with the deck's settings and at reltol 1e-4, comparing every stage's residue |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
-| `make mismatch_ramp` | the tt ramp with two fixed mismatch seeds, three ramps of about 75 CPU minutes, two and a half hours on two cores |
+| `make mismatch_ramp` | the tt ramp with two fixed mismatch seeds, three ramps of about an hour of CPU each, about an hour and a half on two cores |
 | `make layout` | builds `build/gds/stage.gds` and the layout pictures |
 
 The project needs these tools, which the chip machine carries: ngspice 45
