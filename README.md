@@ -94,7 +94,10 @@ corner crossings are in `doc/verification.rst`.
 The whole of that `.ci/run` took 97 minutes on 8 cores and 659 CPU minutes,
 counted by `/usr/bin/time`. Two other ngspice runs of `make speed_check`
 shared the machine for its first 65 minutes, so its elapsed time is longer
-than CI alone would take. The earlier deck, with the logic inside the
+than CI alone would take. A second clean-clone run, of commit b1da559 (documents and
+the pending list only), had the machine to itself and took 75 minutes and
+577 CPU minutes, with the same figures in every row and ramps of 60 to
+66 minutes by ngspice's account. The earlier deck, with the logic inside the
 transistor run and the stage's fingers apart, took 774 CPU minutes in CI on a
 machine that ran the same slice 1.6 times faster (design notes, section
 5.6.1).
