@@ -13,7 +13,6 @@ import sys
 from pathlib import Path
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+mos)\s+(.*)$")
-GEOMETRY = ("ad", "as", "pd", "ps")
 
 
 def parameters(text):
@@ -32,7 +31,6 @@ def value(text):
 
 def reduce(lines):
     groups = {}
-    order = []
     kept = []
     for line in lines:
         match = MOS.match(line)
@@ -45,7 +43,6 @@ def reduce(lines):
         key = (model, gate, bulk, tuple(sorted((drain, source))), size)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             kept.append(key)
         groups[key].append((name, drain, source, values, line))
 

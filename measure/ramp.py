@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from measure.record import RecordError, clock_edge, crossings, midlevel, read_columns
-from measure.replay import replay
+from measure.replay import with_logic
 
 BITS = 8
 FULL_SCALE = 0.4
@@ -73,9 +73,7 @@ def main(argv=None):
 
     try:
         if args.decisions:
-            columns = read_columns(args.record, [name for name in COLUMNS if name != "code"])
-            code_time, code, _ = replay(args.decisions)
-            columns["code"] = np.interp(columns["time"], code_time, code)
+            columns = with_logic(args.record, COLUMNS, args.decisions)
         else:
             columns = read_columns(args.record, COLUMNS)
         instants, vin, codes = sample_codes(columns, args.first_clock, args.samples)

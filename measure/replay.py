@@ -73,7 +73,7 @@ def replay_deck(columns, stop):
         raise RecordError(f"{LIBRARY}: logic library not built (make logic)")
     logic = LOGIC.read_text().replace("$ROOT", str(ROOT))
 
-    lines = ["viera-pipe ramp replay: adc_logic on recorded decisions",
+    lines = ["viera-pipe replay: adc_logic on recorded decisions",
              f".param vdd = {vdd:.6g}"]
     for line in LINES:
         signal = columns[column(line)]
@@ -115,3 +115,13 @@ def replay(decisions, folder=None):
 
     out = read_columns(folder / "replay.txt", ["time", "code", "valid"])
     return out["time"], out["code"], out["valid"]
+
+
+def with_logic(record, names, decisions):
+    """Columns of a record with code and valid taken from the replay of its
+    decisions record, on the record's own time points."""
+    columns = read_columns(record, [name for name in names if name not in ("code", "valid")])
+    code_time, code, valid = replay(decisions)
+    columns["code"] = np.interp(columns["time"], code_time, code)
+    columns["valid"] = np.interp(columns["time"], code_time, valid)
+    return columns

@@ -10,7 +10,7 @@ import numpy as np
 
 from measure.ramp import ideal_code
 from measure.record import RecordError, crossings, midlevel, read_columns
-from measure.replay import replay
+from measure.replay import with_logic
 
 COLUMNS = ["time", "pd", "clkd", "code"]
 SETTLED_CODES = 4
@@ -108,10 +108,7 @@ def main(argv=None):
     with_valid = bool(args.decisions) or has_column(args.record, "valid")
     try:
         if args.decisions:
-            columns = read_columns(args.record, [name for name in COLUMNS if name != "code"])
-            code_time, code, valid = replay(args.decisions)
-            columns["code"] = np.interp(columns["time"], code_time, code)
-            columns["valid"] = np.interp(columns["time"], code_time, valid)
+            columns = with_logic(args.record, COLUMNS, args.decisions)
         else:
             columns = read_columns(args.record, COLUMNS + (["valid"] if with_valid else []))
         release = release_time(columns)
