@@ -573,5 +573,8 @@ else
   echo "the broken-loop copy differs from opamp_core, so no boost margin is given"
 end
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

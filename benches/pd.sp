@@ -31,6 +31,9 @@ Xadc VDDA 0 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 .control
 run
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 meas tran idd_run avg i(Vdda) from=0.5u to=1u
 meas tran idd_stop avg i(Vdda) from=1.5u to=2u
 let idd_ua = -idd_run * 1e6

@@ -65,5 +65,8 @@ let clkd = v(CLKD)
 wrdata wake.txt pd clkd
 wrdata decisions.txt v(VDDA) v(CLKD) v(PDS) v(DH1) v(DH2) v(DH3) v(DH4) v(DH5) v(DH6) v(DL1) v(DL2) v(DL3) v(DL4) v(DL5) v(DL6) v(DF1) v(DF2) v(DF3)
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

@@ -14,9 +14,12 @@ from measure.record import RecordError, crossings, midlevel, read_columns
 STAGES = 6
 RESIDUES = [f"res{stage}" for stage in range(1, STAGES + 1)]
 
-# Lines of ngspice's 'rusage all' and the name each figure is printed under
+# Lines of ngspice's 'rusage all' and the name each figure is printed under.
+# The analysis time is elapsed time in this build, so the process's own CPU
+# time comes from the line the deck prints after rusage.
 USAGE = {
-    "Total analysis time (seconds)": "cpu_s",
+    "Process CPU time (seconds)": "cpu_s",
+    "Total analysis time (seconds)": "elapsed_s",
     "Transient timepoints": "timepoints",
     "Accepted timepoints": "accepted",
     "Rejected timepoints": "rejected",
@@ -38,7 +41,8 @@ def read_usage(log):
         raise RecordError(f"{path}: no such log")
     found = {}
     for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(.+?)\s*=\s*(\S+)\s*", line)
+        match = re.search(r"(Process CPU time \(seconds\))\s*=\s*(\S+)\s*$", line)
+        match = match or re.fullmatch(r"\s*(.+?)\s*=\s*(\S+)\s*", line)
         if match and match[1] in USAGE:
             try:
                 found[USAGE[match[1]]] = float(match[2])
@@ -70,8 +74,8 @@ def cost(log, record):
         "accepted": usage["accepted"],
         "rejected": usage["rejected"],
         "iterations": usage["iterations"],
-        "load_share": usage["load_s"] / usage["cpu_s"],
-        "matrix_share": matrix / usage["cpu_s"],
+        "load_share": usage["load_s"] / usage["elapsed_s"],
+        "matrix_share": matrix / usage["elapsed_s"],
     }
 
 

@@ -11,7 +11,7 @@ from measure.record import RecordError
 PERIOD = 100e-9
 VDD = 1.2
 
-USAGE = """Total analysis time (seconds) = 120.5
+USAGE = """Total analysis time (seconds) = 241.0
 Transient timepoints = 5000
 Accepted timepoints = 4000
 Rejected timepoints = 1000
@@ -20,6 +20,7 @@ Transient load time = 96.4
 Transient factor time = 10.0
 Transient solve time = 2.05
 Transient trunc time = 1.5
+Process CPU time (seconds) = 120.5
 """
 
 
@@ -58,8 +59,27 @@ def test_cost_of_known_run(tmp_path):
     assert figures["cpu_s_per_cycle"] == pytest.approx(12.05)
     assert figures["accepted"] == 4000
     assert figures["rejected"] == 1000
-    assert figures["load_share"] == pytest.approx(0.8)
-    assert figures["matrix_share"] == pytest.approx(0.1)
+    assert figures["load_share"] == pytest.approx(0.4)
+    assert figures["matrix_share"] == pytest.approx(0.05)
+
+
+def test_cpu_time_is_not_the_analysis_time(tmp_path):
+    write_log(tmp_path / "run.log")
+    usage = speed.read_usage(tmp_path / "run.log")
+    assert usage["cpu_s"] == pytest.approx(120.5)
+    assert usage["elapsed_s"] == pytest.approx(241.0)
+
+
+def test_cpu_time_after_progress_output(tmp_path):
+    text = USAGE.replace("Process CPU", " Reference value :  9.7e-04Process CPU")
+    write_log(tmp_path / "run.log", text)
+    assert speed.read_usage(tmp_path / "run.log")["cpu_s"] == pytest.approx(120.5)
+
+
+def test_log_without_cpu_time_fails(tmp_path):
+    write_log(tmp_path / "run.log", USAGE.replace("Process CPU time (seconds) = 120.5\n", ""))
+    with pytest.raises(RecordError, match="cpu_s"):
+        speed.read_usage(tmp_path / "run.log")
 
 
 def test_log_missing_a_figure_fails(tmp_path):

@@ -112,5 +112,8 @@ print wake_vbp_ns wake_vcp_ns wake_vcn_ns wake_vcmi_ns wake_lg_ns wake_ns
 print release_vcmi_pct release_vcn_pct release_vbp_pct
 print v(vbp)[last] v(vcp)[last] v(vcn)[last] v(vcmi)[last] v(outp)[last] v(outn)[last]
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

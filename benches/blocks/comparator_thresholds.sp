@@ -171,5 +171,8 @@ echo "hyst_max_mv = $&hyst_max_mv"
 echo "stage_threshold_mv = $&stage_threshold_mv"
 echo "flash_threshold_mv = $&flash_threshold_mv"
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

@@ -150,5 +150,8 @@ meas tran overlap integ short from=1n to=799n
 let bbm_overlap_ps = overlap*1e12
 echo "bbm_overlap_ps = $&bbm_overlap_ps"
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

@@ -115,5 +115,8 @@ foreach r ron_refp_p ron_refn_n ron_refn_p ron_refp_n
 end
 echo "ron_loop_max_ohm = $&ron_loop_max_ohm"
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end

@@ -179,5 +179,8 @@ echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "idd_ua = $&op1.idd_ua"
 echo "bias_idd_ua = $&op1.bias_idd_ua"
 rusage all
+* The analysis time of rusage is elapsed time in this build, so the process's
+* own CPU time is read from /proc (ngspice is the shell's parent).
+shell python3 -c "import os; up = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); me = up(int(up(os.getppid())[1])); print('\\nProcess CPU time (seconds) =', (int(me[11]) + int(me[12])) / os.sysconf('SC_CLK_TCK'))"
 .endc
 .end
