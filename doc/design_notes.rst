@@ -523,6 +523,12 @@ and the fix that was applied. Entries are grouped by block.
    the results generator read as CPU time, equals the 'Total elapsed time'
    beside it. In the CI run of commit 7071480 a ramp printed 5,169 s while
    ps read about 63 CPU minutes for it, because it shared 8 cores with up
-   to 14 runs. The figures are CPU time only where a run had a core to
-   itself. The CI figures in the README are taken from /usr/bin/time and ps,
-   and the mislabel stands in the pending list.
+   to 14 runs. ngspice has no rusage item for the process's own CPU time, so
+   every deck now ends its control section with a shell line that reads
+   utime and stime of ngspice from /proc (the shell's parent) and prints
+   'Process CPU time'. measure/speed.py reads that line as CPU time and the
+   analysis time as elapsed time, and fails on a log without it. The load and
+   matrix shares are taken against the elapsed time, on the same clock as
+   ngspice's load and factor times. On a 1 ms RC deck the line read 4.11 s
+   where /usr/bin/time read 4.31 s of user and system time for the whole
+   command, the shell and Python of that line included.
