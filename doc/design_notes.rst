@@ -76,6 +76,82 @@ and the fix that was applied. Entries are grouped by block.
    They now return to the input pair's source node, so the minimum-length
    sleep switch breaks their path too.
 
+1.14 Stage offset from the boost amplifiers
+   With every device mismatched, stage_gain reads an output offset sigma of
+   11.3 mV over its 8 seeds at tt, which misses the stage_offset row. Runs
+   with mismatch on one group of devices and mm_ok = 0 on the rest read
+   4.95 mV for the op-amp alone, 3.65 mV for its input pair, 1.03 mV for
+   its loads and cascodes, 4.61 mV for the four boost amplifiers and
+   0.11 mV for the MDAC, bootstrap and bias devices. A device with
+   mm_ok = 0 still moves the draws of the devices after it, so these
+   groups did not draw the same values as the whole run, and each sigma of
+   8 samples is good to about 27%. The boost amplifiers thus weigh as much
+   as the input pair, and most of that is the minimum-size NMOS inputs of
+   the PMOS-cascode boost (XBP1, XBP2, XBP6, XBP7, 0.5u/0.13u).
+
+   Larger boost inputs were tried with every device mismatched. Those runs
+   keep the draws of the whole run, so each seed compares directly. The
+   table gives the output offset sigma and the worst residue error less
+   offset at tt, and the gain error of the stage without mismatch at tt and
+   ss_cold (signoff sim signoff/blocks.toml stage_gain, --samples 8 and
+   --samples 0, on commit 66dc606).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - XBP inputs
+        - XBN inputs
+        - Offset sigma (mV)
+        - Residue, worst (%FS)
+        - Gain error tt, ss_cold (%)
+      * - 0.5u/0.13u
+        - 0.5u/0.3u
+        - 11.3
+        - 0.251
+        - -0.131, -0.256
+      * - 0.5u/0.13u
+        - 2u/1.2u
+        - 10.4
+        - 0.248
+        - not run
+      * - 1u/0.26u
+        - 0.5u/0.3u
+        - 8.02
+        - 0.134
+        - -0.164, -0.454
+      * - 1u/0.26u
+        - 1u/0.6u
+        - 7.36
+        - 0.132
+        - -0.160, -0.471
+      * - 2u/0.26u
+        - 0.5u/0.3u
+        - 7.53
+        - 0.136
+        - -0.195 at tt, ss_cold not run
+      * - 1u/0.52u
+        - 0.5u/0.3u
+        - 7.47
+        - 0.151
+        - -0.211 at tt, ss_cold not run
+      * - 2u/1.2u
+        - 2u/1.2u
+        - 6.18
+        - 0.163
+        - -0.250 at tt, ss_cold not run
+
+   Four times the area on XBP takes the largest seed from 18.4 mV to
+   9.3 mV and brings the residue row within its 0.15 %FS. More area gains
+   little, because the seed at -17.4 mV comes from elsewhere and only falls
+   to -11.7 mV, and the error 45 ns into amplification grows with the area,
+   which points to slower boost loops. None of the sizes is kept. A larger or longer input
+   has a lower Vgs at the same 2.7 uA, which takes away the headroom that
+   GP1 needs below the tail (1.9), and at ss_cold the gain error without
+   mismatch nearly doubles (-0.256% to -0.454%). The offset stays within the
+   redundancy of the next stage, but it is the converter's own offset in
+   stage 1 (about 1.2 times the op-amp's input offset, referred to the
+   input), and it stands in the pending list with these figures.
+
 2. Bootstrapped switch and MDAC
 -------------------------------
 
@@ -370,6 +446,30 @@ and the fix that was applied. Entries are grouped by block.
    799 CPU seconds against 1,234 with the timepoints and iterations within
    0.4%, and moved the residues at the end of amplification by 0.014 mV in
    stage 1 to 0.33 mV in stage 6, each stage's own error by 0.05 mV at most.
+
+5.6.4 Newton limit and small coupling capacitors
+   make speed on commit 66dc606 (power-on at trtol 1, logic replayed,
+   fingers joined), run beside two trial slices on 8 cores with a load of
+   about 4, took 24.4 CPU seconds a cycle at 10 MHz (6,056 accepted and
+   1,817 rejected timepoints, 31,723 iterations) and 23.0 at 20 MHz (5,366,
+   1,817 and 29,865), with 73% of the time in device load and 24% in the
+   matrix. These are the process's own CPU seconds (8.7). Two levers were
+   tried on the 10 MHz slice beside it.
+
+   - itl4 30 instead of 10 gave the same timepoints and iterations to the
+     last one. No timepoint is rejected for want of Newton iterations, so
+     the rejections, a quarter of all timepoints, come from the truncation
+     error estimate.
+   - Coupling capacitors under 0.2 fF (1,173 of the stage's 1,817, 61 fF
+     of 3,630 fF) moved to ground at both ends in the converter's copy of
+     the extraction cut the CPU time by 15% (583 s against 683 s, the
+     matrix share from 23% to 12%) with the same timepoints. But each
+     stage's own error moved by about 0.2 mV, steadily from the first
+     conversion on (0.09 mV in stage 1, 0.38 mV in stage 2, 0.95 mV in
+     stage 3), and by 12 mV in the first amplification after the wake-up.
+     A coupling of 0.1 fF from a node swinging 1.2 V onto a summing node of
+     about 400 fF is worth 0.3 mV, so these capacitors are not negligible
+     and are kept.
 
 5.7 Flash dummy heavier than its job
    The dummy seventh stage in front of the flash was a whole MDAC with its
