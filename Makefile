@@ -158,9 +158,18 @@ crossings:
 # without mismatch and then with seeds 1 and 2. fclk is pinned to 10 MHz so
 # that the 20 MHz row adds no run of its own.
 
+# signoff sim exits non-zero while rows of the ramp bench are pending, so the
+# target checks that every run wrote its codes instead of that status.
+MISMATCH_RUNS = $(BUILD)/mismatch_ramp/spec/ramp
+
 mismatch_ramp: $(CONVERTER)
-	signoff sim $(CONFIG) ramp --corner tt --samples 2 --at fclk=1e7 -j 2 \
-	    --out $(BUILD)/mismatch_ramp
+	@echo "mismatch_ramp: three tt ramps, two at a time, about two hours on two cores"
+	-signoff sim $(CONFIG) ramp --corner tt --samples 2 --at fclk=1e7 -j 2 \
+	    --out $(BUILD)/mismatch_ramp > $(BUILD)/mismatch_ramp.log 2>&1
+	@for run in $(MISMATCH_RUNS)/*/; do \
+	    test -s $$run/codes.txt || { echo "mismatch_ramp: no codes in $$run, see $(BUILD)/mismatch_ramp.log"; exit 1; }; \
+	done
+	@grep -E "^ramp |^row " $(BUILD)/mismatch_ramp.log
 
 # -----------------------------------------------------------------------------
 # Stage layout

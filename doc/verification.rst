@@ -499,8 +499,12 @@ devices of minimum length.
 
 ``make mismatch_ramp`` runs the ramp deck at tt and 10 MHz once without
 mismatch and once with each of the fixed seeds 1 and 2, on the extracted
-stage. The table gives the three runs of commit 22e4a1a, which took 75.8,
-77.2 and 73.6 CPU minutes. Both seeds miss the ramp row's 1.5 LSB.
+stage. The table gives the runs of commit 22e4a1a, whose converter decks
+held the logic and the stage's fingers apart, and those of commit 9d4afe8,
+with the logic replayed and the fingers joined. The runs of 9d4afe8 took
+64.4, 65.4 and 47.9 CPU minutes. Joining the fingers leaves fewer devices to
+draw, so a seed of 9d4afe8 draws other values than the same seed of
+22e4a1a, and the two pairs are four different samples.
 
 .. list-table::
    :header-rows: 1
@@ -508,24 +512,49 @@ stage. The table gives the three runs of commit 22e4a1a, which took 75.8,
    * - Run
      - Worst error (LSB)
      - Mean error (LSB)
+     - Stage 1 offset, referred to the input (LSB)
      - Active power (mW)
-   * - no mismatch
+   * - 22e4a1a, no mismatch
      - 1
      - 0.01
+     - not read
      - 0.932
-   * - seed 1
-     - 2
+   * - 22e4a1a, seed 1
+     - **2**
      - -1.42
+     - not read
      - 0.952
-   * - seed 2
-     - 2
+   * - 22e4a1a, seed 2
+     - **2**
      - -0.84
+     - not read
      - 0.928
+   * - 9d4afe8, no mismatch
+     - 1
+     - 0.00
+     - 0
+     - 0.932
+   * - 9d4afe8, seed 1
+     - 1
+     - 0.45
+     - 0.48
+     - 0.946
+   * - 9d4afe8, seed 2
+     - 1
+     - -0.35
+     - -0.25
+     - 0.932
 
-The mean error moves by up to 1.4 LSB, so the misses are mostly an offset
-of the converter, which the stage offset row (+-34 mV over 8 seeds at the
-stage output) points to as well. Where the offset comes from within the
-converter was not run down, and the miss is on the pending list.
+The stage 1 offset is the median difference of stage 1's residue at the end
+of amplification from the run without mismatch, over the conversions that
+took the same decision, halved and divided by the LSB of 3.125 mV. It
+follows the mean error of the codes, so the converter's offset is stage 1's
+output offset, which follows its op-amp's input offset (3.3). The seeds of
+22e4a1a missed the ramp row's 1.5 LSB and those of 9d4afe8 meet it. With an
+output offset sigma of 11.3 mV at the stage (3.3), about 1.8 LSB at the
+input, other samples can miss it. The sources of the offset and the
+sizes tried are in the design notes, section 1.14, and the stage offset row
+stays on the pending list.
 
 4. Corner crossings
 -------------------
