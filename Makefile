@@ -108,19 +108,21 @@ speed_check: $(CONVERTER)
 pytest: $(SETUP) $(LOGIC)
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side, the converter's on every core,
-# and each log is printed once all have finished.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The block and stage configurations run first, side by side on half the
+# cores each, and the converter's alone after them on every core, so that no
+# more ngspice runs share the machine than it has cores. Each log is printed
+# once all have finished.
+CORES := $(shell nproc)
+HALF  := $(shell echo $$(( ($(CORES) + 1) / 2 )))
 
 signoff: $(LOGIC) layout reduced
-	@pids=""; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    cores=2; [ $$name = adc ] && cores=$$(nproc); \
-	    signoff run $$config -j $$cores > $(BUILD)/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
-	    echo "=== signoff run $$config"; cat $(BUILD)/signoff_$$(basename $$config .toml).log; \
+	@status=0; \
+	signoff run signoff/stage.toml -j $(HALF) > $(BUILD)/signoff_stage.log 2>&1 & stage=$$!; \
+	signoff run signoff/blocks.toml -j $(HALF) > $(BUILD)/signoff_blocks.log 2>&1 & blocks=$$!; \
+	wait $$stage || status=1; wait $$blocks || status=1; \
+	signoff run signoff/adc.toml -j $(CORES) > $(BUILD)/signoff_adc.log 2>&1 || status=1; \
+	for name in stage blocks adc; do \
+	    echo "=== signoff run signoff/$$name.toml"; cat $(BUILD)/signoff_$$name.log; \
 	done; \
 	echo "=== results of signoff/adc.toml"; \
 	$(PYTHON) -m measure.results_table $(BUILD)/signoff/adc $(BUILD)/signoff/blocks $(BUILD)/signoff/stage || status=1; \
