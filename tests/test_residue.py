@@ -105,3 +105,58 @@ def test_decisions_low_throughout(tmp_path):
     record(path, levels)
     _, errors = measure(path, count=len(levels))
     assert np.max(np.abs(errors)) < 1e-9
+
+
+SETTLING_PERIOD = 200e-9
+RISE = 51e-9
+TAU = 8e-9
+
+
+def ideal_residue(x):
+    return 2.0 * x - ((x > 0.1).astype(float) + (x > -0.1) - 1) * VR
+
+
+def settling_record(path, levels, tau=TAU, start=0.0):
+    """CLK rises at n T + 1 ns, PH1E falls at n T + 49 ns and PH2 crosses
+    mid-rail at n T + 51 ns and stays high to n T + 199 ns. The residue
+    holds start until that crossing and then settles to 2 x - D Vr with
+    time constant tau."""
+    step = 0.5e-9
+    time = np.arange(0.0, SETTLING_PERIOD * (len(levels) + 1), step)
+    index = np.clip((time // SETTLING_PERIOD).astype(int), 0, len(levels) - 1)
+    within = time - (time // SETTLING_PERIOD) * SETTLING_PERIOD
+    clk = np.where((within >= 1e-9) & (within < 100e-9), VDD, 0.0)
+    ph1e = np.where(within < 49e-9, VDD, 0.0)
+
+    # 1 ns edge centred on RISE, so the measured crossing is exactly RISE
+    ph2 = VDD * np.clip((within - RISE) / 1e-9 + 0.5, 0.0, 1.0)
+    ph2 = np.where(within < 199e-9, ph2, 0.0)
+
+    final = ideal_residue(np.asarray(levels))[index]
+    x = np.asarray(levels)[index]
+    dh = (x > 0.1).astype(float)
+    dl = (x > -0.1).astype(float)
+    elapsed = within - RISE
+    res = np.where(elapsed >= 0, final + (start - final) * np.exp(-np.maximum(elapsed, 0) / tau), start)
+    vref = np.full_like(time, VR)
+    with open(path, "w") as handle:
+        handle.write(" ".join(residue.COLUMNS) + "\n")
+        for row in zip(time, clk, ph1e, ph2, x, res, dh * VDD, dl * VDD, vref):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_error_is_read_45_ns_into_amplification(tmp_path):
+    path = tmp_path / "res.txt"
+    settling_record(path, LEVELS)
+    final = ideal_residue(np.array(LEVELS))
+    columns = read_columns(path, residue.COLUMNS)
+    expected = -final * np.exp(-45e-9 / TAU)
+    _, errors = residue.residue_errors(columns, 0, len(LEVELS), 45e-9)
+    assert np.allclose(errors, expected, rtol=0.01, atol=1e-7)
+    assert np.max(np.abs(errors)) == pytest.approx(0.4 * np.exp(-45e-9 / TAU), rel=0.01)
+
+    moving = np.abs(final) > 0
+    _, early = residue.residue_errors(columns, 0, len(LEVELS), 1e-9)
+    _, late = residue.residue_errors(columns, 0, len(LEVELS), 90e-9)
+    assert np.all(np.abs(early[moving]) > 2 * np.abs(errors[moving]))
+    assert np.all(np.abs(late[moving]) < 0.5 * np.abs(errors[moving]))
