@@ -57,8 +57,11 @@ from an extracted layout or from the model.
 
 The figures of sections 2 and 3 come from one run of
 ``signoff run signoff/blocks.toml -j 2`` on 2026-12-22, which took
-16.8 CPU minutes (8.6 minutes on two cores). Each figure can be repeated with
-``make block BENCH=name CORNER=corner``.
+16.8 CPU minutes (8.6 minutes on two cores). The rows comparator_decision,
+bias_wake and bias_split_zout were added after it, and their figures come
+from one run of ``signoff sim signoff/blocks.toml comparator_dec bias_wake
+bias_split_zout --corner tt,ss_cold,ss_hot,ff_hot`` on 2026-12-23. Each
+figure can be repeated with ``make block BENCH=name CORNER=corner``.
 
 2. Block rows
 -------------
@@ -121,6 +124,30 @@ A figure in bold misses its limit.
      - **80.1**
      - **87.0**
      - op-amp budget
+   * - comparator_decision
+     - comparator_dec
+     - <= 3 ns
+     - 0.98
+     - 1.54
+     - 1.51
+     - 0.70
+     - comparator budget
+   * - bias_wake
+     - bias_wake
+     - <= 150 ns
+     - 96.8
+     - 112.4
+     - 109.1
+     - 57.8
+     - bias budget
+   * - bias_split_zout
+     - bias_split_zout
+     - >= 10 Mohm
+     - **6.03**
+     - **6.48**
+     - **5.13**
+     - **3.83**
+     - bias_split budget
    * - bootswitch_ron
      - bootswitch_ron
      - <= 400 ohm
@@ -607,10 +634,9 @@ and run outside CI by ``make crossings``. The corners are listed below.
      - wcs
 
 The next table gives every figure that has a limit, from one run of
-``make crossings`` on 2026-12-22, which took 7.7 CPU minutes. The limits of
-``comparator_dec``, ``bias_wake`` and ``bias_split_zout`` are the plan's
-budgets, which no row of the configuration holds. A figure in bold misses
-its limit.
+``make crossings`` on 2026-12-22, which took 7.7 CPU minutes. The limits are the plan's budgets, which
+the rows of section 2 hold at the four sign-off corners. A figure in bold
+misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -810,10 +836,6 @@ tt,ss_cold,ss_hot,ff_hot``).
 The following runs belong to this block set and were not made.
 
 * Mismatch at ss_cold and ff_hot, and stage mismatch at any corner but tt.
-* ``comparator_dec`` as a row. The comparator's decision-time budget (3 ns
-  at 10 mV at ss_cold) is judged only in the crossings of section 4.
 * The flash with decoupled taps, beyond the diagnostic of section 3.2.
-* ``bias_wake``, ``bias_split_zout`` and ``comparator_dec`` at the four
-  sign-off corners, except ``bias_split_zout`` as quoted in section 4.
 * The design benches ``opamp_step``, ``mdac_residue``, ``mdac_residue_amp``
   and ``comparator_offset``, which hold no row.
