@@ -192,3 +192,63 @@ layout_png: layout
 
 stage_signoff: layout
 	signoff run signoff/stage.toml
+
+# -----------------------------------------------------------------------------
+# Model and logic
+# -----------------------------------------------------------------------------
+# The model and the logic benches build into build/model, because the rule of
+# the d_cosim library empties build/logic. model_build is the record
+# testbench, built by Verilator (model_icarus: the same for vvp).
+# logic_bench runs the self-checking bench in Icarus on the ideal parameters
+# and prints failures on its last line. wake_edges
+# runs the wake bench at the four corners and counts CLKD edges from PDS
+# release to settled codes.
+
+MODEL_BUILD   := $(BUILD)/model
+MODEL         := $(MODEL_BUILD)/adc_model
+MODEL_VVP     := $(MODEL_BUILD)/adc_model.vvp
+LOGIC_BENCH   := $(MODEL_BUILD)/logic_bench.vvp
+RESET_BENCH   := $(MODEL_BUILD)/reset_bench.vvp
+MODEL_SOURCES := model/model_text.sv rtl/adc_logic.sv model/adc_model.sv
+VERILATE      := verilator --binary --timing --sched-zero-delay --quiet-build
+WAKE_RUNS     := $(BUILD)/wake_edges
+WAKE_CORNERS  := tt ss_cold ss_hot ff_hot
+
+.PHONY: model_build model_icarus logic_bench logic_reset wake_edges
+
+model_build: $(MODEL)
+
+model_icarus: $(MODEL_VVP)
+
+$(MODEL): $(MODEL_SOURCES) model/model_tb.sv
+	rm -rf $(MODEL_BUILD)/record
+	mkdir -p $(MODEL_BUILD)/record
+	$(VERILATE) --top-module model_tb -Mdir $(MODEL_BUILD)/record -o adc_model $^ \
+	    > $(MODEL_BUILD)/record.log 2>&1 || { cat $(MODEL_BUILD)/record.log; exit 1; }
+	mv $(MODEL_BUILD)/record/adc_model $@
+
+$(MODEL_VVP): $(MODEL_SOURCES) model/model_tb.sv
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $@ $^ > $(MODEL_BUILD)/record_icarus.log 2>&1 || { cat $(MODEL_BUILD)/record_icarus.log; exit 1; }
+
+logic_bench: $(LOGIC_BENCH)
+	@vvp -n $(LOGIC_BENCH) +params=benches/logic/ideal.params +seed=1
+
+$(LOGIC_BENCH): $(MODEL_SOURCES) benches/logic/logic_bench.sv
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $@ $^ > $(MODEL_BUILD)/logic_bench.log 2>&1 || { cat $(MODEL_BUILD)/logic_bench.log; exit 1; }
+
+# Icarus compiles rtl/adc_logic.sv as it stands, so a construct that it
+# cannot read fails this target.
+logic_reset: $(RESET_BENCH)
+	@vvp -n $(RESET_BENCH)
+
+$(RESET_BENCH): rtl/adc_logic.sv benches/logic/reset_bench.sv
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $@ $^ > $(MODEL_BUILD)/reset_bench.log 2>&1 || { cat $(MODEL_BUILD)/reset_bench.log; exit 1; }
+
+wake_edges: $(CONVERTER)
+	@echo "wake_edges: the wake bench at four corners, two at a time, about 20 CPU minutes"
+	signoff sim $(CONFIG) wake --corner $$(echo $(WAKE_CORNERS) | tr ' ' ,) -j 2 \
+	    --out $(WAKE_RUNS) > $(BUILD)/wake_edges.log 2>&1 || { cat $(BUILD)/wake_edges.log; exit 1; }
+	$(PYTHON) -m measure.wake_edges $(addprefix $(WAKE_RUNS)/spec/wake/,$(WAKE_CORNERS))

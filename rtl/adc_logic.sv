@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module adc_logic #(
-    parameter int WAKE_EDGES = 5
+    parameter int WAKE_EDGES = 7
 ) (
     input  logic [16:0] din,
     output logic [8:0]  dout
@@ -47,9 +47,9 @@ module adc_logic #(
     always_ff @(posedge clkd or posedge pds) begin
         if (pds) begin
             for (int stage = 1; stage <= 7; stage++) capture[stage] <= '0;
-            stage1_delay <= '{default: '0};
-            stage2_delay <= '{default: '0};
-            stage3_delay <= '{default: '0};
+            for (int tap = 1; tap <= 3; tap++) stage1_delay[tap] <= '0;
+            for (int tap = 1; tap <= 2; tap++) stage2_delay[tap] <= '0;
+            for (int tap = 1; tap <= 2; tap++) stage3_delay[tap] <= '0;
             stage4_delay <= '0;
             stage5_delay <= '0;
         end else begin
@@ -80,6 +80,10 @@ module adc_logic #(
     end
 
     // Output register and wake count
+    // VALID rises on CLKD edge WAKE_EDGES after PDS falls. The first code of a
+    // sample taken after release comes on edge 5, and the wake runs had it
+    // settled at every corner, so 7 leaves two edges of margin and still
+    // raises VALID within 0.92 us of PD falling.
     logic [7:0] code;
     logic [3:0] edges_since_wake;
     logic       valid;
@@ -91,8 +95,8 @@ module adc_logic #(
             valid            <= 1'b0;
         end else begin
             code <= sum[7:0];
-            if (edges_since_wake != 4'(WAKE_EDGES)) edges_since_wake <= edges_since_wake + 4'd1;
-            valid <= (edges_since_wake == 4'(WAKE_EDGES));
+            if (edges_since_wake != 4'(WAKE_EDGES - 1)) edges_since_wake <= edges_since_wake + 4'd1;
+            valid <= (edges_since_wake == 4'(WAKE_EDGES - 1));
         end
     end
 
