@@ -152,6 +152,21 @@ and the fix that was applied. Entries are grouped by block.
    stage 1 (about 1.2 times the op-amp's input offset, referred to the
    input), and it stands in the pending list with these figures.
 
+   Every figure of the table above was read with the next stage's top
+   plates reset at VCM, where its plain NMOS switches barely conduct at ss,
+   so that load drew current through the whole amplification. The next
+   stage's VCMI now comes from a bias copy of its own, as in the converter.
+   With that load the stage without mismatch reads a gain error of
+   -0.130% at tt, -0.147% at ss_cold, -0.249% at ss_hot and -0.193% at
+   ff_hot, and a residue error 45 ns into amplification of 0.060, 0.065,
+   0.113 and 0.089 %FS (signoff sim signoff/blocks.toml stage_gain
+   --samples 0). With mismatch at tt over the 8 seeds the offset sigma is
+   still 11.3 mV (mean -0.14 mV, mean +-3 sigma -34.1 mV and +33.8 mV) and
+   the worst residue error less offset 0.242 %FS at seed 2, so the
+   stage_offset and stage_residue rows still miss. The near doubling of the
+   gain error at ss_cold with larger boost inputs was read on the old load
+   and was not run again with the new one.
+
 2. Bootstrapped switch and MDAC
 -------------------------------
 

@@ -225,3 +225,96 @@ its severity, the fix and the run that covers it.
      - major
      - The loop bench uses the switch transistors in their on state.
      - loop bench at every corner in CI.
+
+5. Review of the drawn stage
+----------------------------
+
+The drawn stage, its extraction and the sign-off configurations were read
+again before the model was built. The table gives each finding with the run
+that covers it, or the reason it is left to the circuit work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - E1
+     - The stage-gain bench reset the next stage's top plates at VCM, not at
+       its own VCMI, so the load drew current through the amplification.
+     - critical
+     - The next stage's VCMI comes from a bias copy, as in the converter. The
+       model's block simulations load every stage the same way.
+     - stage_gain at every corner and its mismatch rows in signoff/blocks.toml;
+       the model bench at every corner and seed.
+   * - E2
+     - The op-amp's loads and boost inputs sit at or below saturation at the
+       swing ends at every corner.
+     - major
+     - Left to the op-amp redesign that follows the model.
+     - none yet; the residue and offset rows show its effect.
+   * - E3
+     - The PMOS-side boost loop crosses near 15 MHz against a main loop of
+       55 MHz at ss_hot.
+     - major
+     - Left to the op-amp redesign that follows the model.
+     - none yet; the 20 MS/s stretch rows show its effect.
+   * - E4
+     - The MDAC's middle-switch and flip bootstraps exceed VDDA + 0.1 V at
+       ff_hot.
+     - major
+     - Left to the bootstrap redesign that follows the model.
+     - bootswitch_stress in signoff/blocks.toml covers the input switch only.
+   * - E5
+     - The drawn comparators carry a systematic threshold shift that no bench
+       measured.
+     - major
+     - The model's thresholds come from the extraction. A threshold row on
+       the extracted stage and matched risers are left to the redraw.
+     - the model bench, which searches every comparator's threshold on the
+       extraction at every corner and seed; the row is pending.
+   * - E6
+     - The comparator decision time, the bias wake and bias_split's output
+       resistance had benches but no row.
+     - major
+     - Rows at the plan's budgets. The output resistance misses and is
+       pending with its figures.
+     - signoff/blocks.toml at every corner in CI.
+   * - E7
+     - The residue measure's reading instant was not tested.
+     - major
+     - A synthetic residue settling with a known time constant.
+     - tests/test_residue.py, which fails for a reading at 1 ns or 90 ns.
+   * - E8
+     - The converter benches release PD on a CLK edge, so only the slower
+       release was measured on transistors.
+     - checked
+     - The converter's wake at two PD phases. The model's synchroniser
+       follows both release paths.
+     - make wake_pd_phase at tt: 0.6135 us with PD 1 ns before a CLK fall,
+       0.7115 us 1 ns after it, VALID high at 0.8135 and 0.9115 us with no
+       edge early; the logic bench in CI.
+   * - E9
+     - Two pending rows quoted stale figures. The op-amp input pair is not
+       common-centroid, and the ladder shares the DAC's reference pins.
+     - minor
+     - The pending rows quote the run they name. The layout and pin changes
+       are left to the redraw.
+     - signoff/pending, printed by CI.
+   * - E10
+     - Twelve simulations shared eight cores, which doubled every run's CPU
+       time.
+     - critical for run time
+     - The block and stage configurations run first on half the cores each,
+       and the converter's alone after them.
+     - the clean-clone CI run of the README, with every bench's CPU minutes.
+   * - E11
+     - The drawn stage settles with a time constant of about 6 ns at ss_hot,
+       twice what the schematic loop bench implies.
+     - major for 20 MS/s
+     - Left to the op-amp redesign. The model takes each stage's settling time
+       constant from the extracted stage.
+     - the model bench at 20 MS/s (sndr_20m, a stretch row); ramp_error_20m.

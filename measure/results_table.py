@@ -25,26 +25,43 @@ ROWS = [
     ("cm_phase_margin", "loop", "Common-mode loop phase margin", "deg", "at least 60"),
     ("boost_phase_margin", "loop", "Cascode boost loop phase margin", "deg", "at least 60"),
     ("bias_startup", "startup", "Bias start-up to 1% of final", "us", "at most 1.0"),
+    ("model_agreement", "ramp", "Model against transistor codes on the ramp", "LSB", "at most 1.0"),
+    ("sndr", "model", "SNDR near Nyquist at -0.5 dBFS, worst seed", "dB", "at least 46"),
+    ("sndr_stretch", "model", "SNDR stretch, worst seed", "dB", "at least 48.5"),
+    ("sndr_20m", "model", "SNDR at 20 MS/s (stretch), worst seed", "dB", "at least 46"),
+    ("dnl", "model", "DNL from a code histogram, worst seed", "LSB", "at most 0.5"),
+    ("inl", "model", "INL from a code histogram, worst seed", "LSB", "at most 1.0"),
+    ("missing_codes", "model", "Missing codes, worst seed", "codes", "at most 0"),
+    ("logic_bench", "logic", "Logic bench failures", "count", "at most 0"),
+    ("logic_reset", "reset", "Unknown outputs after reset", "count", "at most 0"),
+    ("flow_violations", "flow", "Routing violations", "count", "at most 0"),
+    ("setup_slack_slow", "flow", "Setup slack, slow corner", "ns", "at least 0"),
+    ("hold_slack_slow", "flow", "Hold slack, slow corner", "ns", "at least 0"),
+    ("setup_slack_fast", "flow", "Setup slack, fast corner", "ns", "at least 0"),
+    ("hold_slack_fast", "flow", "Hold slack, fast corner", "ns", "at least 0"),
 ]
 
-BENCHES = ["ramp", "wake", "pd", "residue", "loop", "startup"]
+BENCHES = ["ramp", "wake", "pd", "residue", "loop", "startup", "model"]
+WORST = {"at least": min, "at most": max}
 
 
 def cpu_minutes(logs):
     """CPU minutes of each ngspice log from its rusage, keyed by its run
     folder. A log with no rusage figure is left out."""
-    minutes = {}
+    minutes = defaultdict(float)
     for log in sorted(logs):
         try:
-            minutes[log.parent] = read_usage(log)["cpu_s"] / 60
+            minutes[log.parent] += read_usage(log)["cpu_s"] / 60
         except RecordError:
             continue
-    return minutes
+    return dict(minutes)
 
 
 def run_minutes(spec_folder, bench):
-    """CPU minutes of each run of a bench, keyed by the run folder's name."""
-    return {folder.name: value for folder, value in cpu_minutes((spec_folder / bench).glob("*/run.log")).items()}
+    """CPU minutes of each run of a bench, keyed by the run folder's name.
+    A command bench may run ngspice more than once, so every log of the run
+    folder counts."""
+    return {folder.name: value for folder, value in cpu_minutes((spec_folder / bench).glob("*/*.log")).items()}
 
 
 def main(argv=None):
@@ -62,18 +79,18 @@ def main(argv=None):
     values = defaultdict(dict)
     with open(values_file) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0] if record["where"] else ""
-            values[record["row"]][corner] = (float(record["value"]), record["netlist"])
+            values[record["row"]][record["where"]] = (float(record["value"]), record["netlist"])
 
     print("| Row | Figure | Limit | " + " | ".join(CORNERS) + " | Source |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for row, bench, about, unit, limit in ROWS:
         cells, sources = [], set()
+        worst = WORST[limit.rsplit(" ", 1)[0]]
         for corner in CORNERS:
             found = [value for key, value in values.get(row, {}).items() if key.startswith(corner)]
             if found:
-                cells.append(f"{found[0][0]:.4g}")
-                sources.add(found[0][1])
+                cells.append(f"{worst(value for value, _ in found):.4g}")
+                sources.update(netlist for _, netlist in found)
             else:
                 cells.append("")
         source = ", ".join(sorted(sources)) or "not measured"
@@ -88,10 +105,13 @@ def main(argv=None):
         cells = []
         for corner in CORNERS:
             runs = []
-            if corner in minutes:
-                runs.append(f"{minutes[corner]:.1f}")
-            if f"{corner}_fclk_20000000.0" in minutes:
-                runs.append(f"{minutes[f'{corner}_fclk_20000000.0']:.1f} at 20 MHz")
+            for label, fast in (("", False), (" at 20 MHz", True)):
+                group = [value for name, value in minutes.items()
+                         if (name == corner or name.startswith(corner + "_")) and ("fclk_2" in name) == fast]
+                if len(group) == 1:
+                    runs.append(f"{group[0]:.1f}{label}")
+                elif group:
+                    runs.append(f"{len(group)} runs of {min(group):.1f} to {max(group):.1f}{label}")
             cells.append(", ".join(runs))
         print(f"| {bench} | " + " | ".join(cells) + " |")
         total += sum(minutes.values())
@@ -103,7 +123,7 @@ def main(argv=None):
         print("| Configuration | ngspice runs | CPU minutes |")
         print("|---|---|---|")
         for folder in [out] + [Path(other) for other in args.others]:
-            runs = list(cpu_minutes((folder / "spec").glob("*/*/run.log")).values())
+            runs = list(cpu_minutes((folder / "spec").glob("*/*/*.log")).values())
             print(f"| {folder.name} | {len(runs)} | {sum(runs):.0f} |")
     return 0
 

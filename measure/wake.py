@@ -128,7 +128,7 @@ def main(argv=None):
 
     print(f"wake_time_us = {delay * 1e6:.4f}")
 
-    # VALID is reported, not judged: its edge count is not chosen yet
+    # VALID is reported here, and the logic bench judges it
     if with_valid and valid is None:
         print("wake: VALID never rises after release", file=sys.stderr)
     elif valid is not None:

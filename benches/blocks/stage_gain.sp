@@ -20,6 +20,7 @@ Xdrefp vrefp 0 cap_cmim w=52u l=52u
 Xdrefn vrefn 0 cap_cmim w=52u l=52u
 Xdvcm  vcm   0 cap_cmim w=37u l=37u
 Iin    iin     0 10u
+Iin2   iin2    0 10u
 
 * -----------------------------------------------------------------------------
 * Phases
@@ -79,8 +80,12 @@ Xamp   vdda 0 sumn sump outp outn vcm phs phsb pha phab preset presetb pdb
 * Next stage
 * -----------------------------------------------------------------------------
 * Its MDAC samples on PHA, held at the middle level with its op-amp side on
-* VCM. Two comparator inputs and the route add 30 fF a side.
-Xnext  vdda 0 outp outn sump2 sumn2 vcm vcm vrefp vrefn vcm
+* VCM. Its top plates reset to a VCMI of its own bias copy, as in the
+* converter. On VCM their plain NMOS switches barely conduct at ss, and the
+* load then draws current through the whole amplification. Two comparator
+* inputs and the route add 30 fF a side.
+Xbias2 vdda 0 iin2 pd pdb vcmi2 vcn2 vcp2 vbp2 bias
+Xnext  vdda 0 outp outn sump2 sumn2 vcm vcm vrefp vrefn vcmi2
 +      pha phab phae phs phsb 0 vdda mdac
 Xwop   outp 0 cparasitic c=30f
 Xwon   outn 0 cparasitic c=30f
@@ -89,8 +94,8 @@ Xwon   outn 0 cparasitic c=30f
 * open, so that the operating point exists
 Rsp    sump  vcmi 1G
 Rsn    sumn  vcmi 1G
-Rsp2   sump2 vcm  1G
-Rsn2   sumn2 vcm  1G
+Rsp2   sump2 vcmi2 1G
+Rsn2   sumn2 vcmi2 1G
 
 .tran 0.5n 900n
 .option method=gear reltol=1e-4
