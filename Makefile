@@ -115,7 +115,7 @@ pytest: $(SETUP) $(LOGIC)
 CORES := $(shell nproc)
 HALF  := $(shell echo $$(( ($(CORES) + 1) / 2 )))
 
-signoff: $(LOGIC) layout reduced
+signoff: $(LOGIC) model_build layout reduced
 	@status=0; \
 	signoff run signoff/stage.toml -j $(HALF) > $(BUILD)/signoff_stage.log 2>&1 & stage=$$!; \
 	signoff run signoff/blocks.toml -j $(HALF) > $(BUILD)/signoff_blocks.log 2>&1 & blocks=$$!; \
@@ -128,7 +128,7 @@ signoff: $(LOGIC) layout reduced
 	$(PYTHON) -m measure.results_table $(BUILD)/signoff/adc $(BUILD)/signoff/blocks $(BUILD)/signoff/stage || status=1; \
 	exit $$status
 
-test: $(SETUP) $(LOGIC) pytest signoff
+test: $(SETUP) $(LOGIC) model_build pytest signoff
 
 clean:
 	rm -rf $(BUILD)
@@ -252,3 +252,44 @@ wake_edges: $(CONVERTER)
 	signoff sim $(CONFIG) wake --corner $$(echo $(WAKE_CORNERS) | tr ' ' ,) -j 2 \
 	    --out $(WAKE_RUNS) > $(BUILD)/wake_edges.log 2>&1 || { cat $(BUILD)/wake_edges.log; exit 1; }
 	$(PYTHON) -m measure.wake_edges $(addprefix $(WAKE_RUNS)/spec/wake/,$(WAKE_CORNERS))
+
+# -----------------------------------------------------------------------------
+# Model runs and the logic's flow
+# -----------------------------------------------------------------------------
+# model runs the model bench of signoff/adc.toml at one corner for mismatch
+# seeds 1 to SEED, and prints the figures and parameters of seed SEED.
+# model_check is the planted circuit fault's own test: one model run at tt,
+# failing when the missing_codes row misses.
+SEED ?= 1
+MODEL_RUNS = $(BUILD)/model_run
+
+.PHONY: model model_check flow
+
+model: $(CONVERTER) model_build
+	@echo "model: block simulations and a model run at $(CORNER) for seeds 1 to $(SEED), about 3 CPU minutes each"
+	-signoff sim $(CONFIG) model --corner $(CORNER) --samples $(SEED) -j $(SEED) \
+	    --out $(MODEL_RUNS) > $(BUILD)/model_run.log 2>&1
+	@run=$$(grep -l "mismatch seed $(SEED)," $(MODEL_RUNS)/spec/model/*/command.log 2>/dev/null | head -n 1); \
+	test -n "$$run" || { echo "model: no run of seed $(SEED), see $(BUILD)/model_run.log"; exit 1; }; \
+	cat $$run; grep -E "^row " $(BUILD)/model_run.log
+
+model_check: $(CONVERTER) model_build
+	-signoff sim $(CONFIG) model --corner tt --samples 1 --out $(BUILD)/model_check > $(BUILD)/model_check.log 2>&1
+	@grep -E "^row missing_codes" $(BUILD)/model_check.log || { echo "model_check: no missing_codes row, see $(BUILD)/model_check.log"; exit 1; }
+	@grep -qE "^row missing_codes, met" $(BUILD)/model_check.log || { echo "model_check: the missing_codes row missed"; exit 1; }
+
+flow:
+	@flow/run.sh
+
+# wake_pd_phase releases PD 1 ns before a CLK fall, where PDS falls after
+# about 152 ns, and 1 ns after one, where it falls after about 250 ns, at tt,
+# and prints each run's wake and VALID figures.
+PHASE_RUNS = $(BUILD)/wake_pd_phase
+
+.PHONY: wake_pd_phase
+
+wake_pd_phase: $(CONVERTER)
+	@echo "wake_pd_phase: two wake runs at tt side by side, about 5 CPU minutes each"
+	-signoff sim $(CONFIG) wake --corner tt --at tsleep=1.999e-6,2.001e-6 -j 2 \
+	    --out $(PHASE_RUNS) > $(BUILD)/wake_pd_phase.log 2>&1
+	@grep -E "^wake " $(BUILD)/wake_pd_phase.log || { echo "wake_pd_phase: no wake figures, see $(BUILD)/wake_pd_phase.log"; exit 1; }

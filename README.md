@@ -145,7 +145,9 @@ schematics with estimated wire loads.
 The logic `rtl/adc_logic.sv` captures the 15 decisions on CLKD, delays d1 to
 d7 by 3, 2, 2, 1, 1, 0 and 0 cycles, and registers
 CODE = 64 d1 + 32 d2 + 16 d3 + 8 d4 + 4 d5 + 2 d6 + d7, 4.25 cycles after the
-sample. PDS clears it asynchronously. It runs in ngspice through d_cosim,
+sample. PDS clears it asynchronously, and VALID rises on the seventh CLKD
+edge after PDS falls, two edges after the first settled code of every
+corner's wake run. It runs in ngspice through d_cosim,
 built by Verilator with ngspice's vlnggen. The ramp and wake decks hold only
 its input loads and record its input lines, and `measure/replay.py` then runs
 it on those lines, because any XSPICE device in a deck makes ngspice cut
@@ -167,6 +169,29 @@ interdigitated. The GDS is built by `make layout` and never committed.
 
 ![MDAC array](doc/mdac_array.png)
 
+### 2.2 Model
+
+`model/adc_model.sv` is a real-number model of the six stages and the flash
+around `rtl/adc_logic.sv` itself. Each stage decides against its two
+thresholds and forms its residue from the gain and level of its DAC state,
+scaled by its linear settling over the amplification window of the run's
+clock. A behavioural synchroniser releases PDS 152 ns or 250 ns after PD,
+as the phase generator does. Every parameter comes from the block
+simulations of the same corner and mismatch seed (`benches/model_blocks.sp`,
+run by `measure/model_blocks.py` in one ngspice process). They hold the six
+extracted stages, each on its own source and loaded by a next stage's
+sampling network reset at its own VCMI, stage 6 loaded by the flash, a
+second flash for the threshold search, the ladder on the 50 ohm reference
+sources, and the phase generator for the amplification window. Gains and
+levels come from two inputs per DAC state read 45 ns into amplification,
+the settling time constant from earlier reads of the same amplifications,
+and every comparator's threshold from a successive search on the
+extraction. The block simulations have no .noise or .ac analysis yet, so
+the model runs without noise and tracking error, which stands in
+`signoff/pending`. SNDR comes from a 4096-point coherent sine of 2047 cycles
+at -0.5 dBFS, and DNL, INL and missing codes from a histogram of 2^17
+samples of a sine of 65533 cycles at +1 dBFS, with the arcsine correction.
+
 ## 3. Use
 
 The commands below do the whole set-up on a fresh machine of the project's
@@ -184,10 +209,18 @@ commands that run one say so before they start.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make mismatch_ramp` | the tt ramp without mismatch and with two fixed mismatch seeds, three ramps of about an hour of CPU each, about two hours on two cores, printing each run's figures |
 | `make layout` | builds `build/gds/stage.gds` and the layout pictures |
+| `make model CORNER=ss_hot SEED=1` | the model's block simulations and one model run for each mismatch seed from 1 to SEED, about 6 CPU minutes each, printing the figures and every parameter of seed SEED |
+| `make model_check` | one model run at tt with seed 1, failing when missing codes appear (the planted circuit fault's own test) |
+| `make model_build` | builds the model's record testbench with Verilator into `build/model/adc_model` |
+| `make logic_bench`, `make logic_reset` | the self-checking logic bench around the model, and the Icarus reset test of adc_logic |
+| `make flow` | adc_logic through the stock OpenROAD flow for ihp-sg13g2, printing routing violations, slack at the slow and fast corners and the library's power estimate |
+| `make wake_pd_phase` | the wake bench at tt with PD released 1 ns before and 1 ns after a CLK fall |
+| `make wake_edges` | the wake bench at the four corners, counting CLKD edges from PDS release to settled codes and to VALID |
 
 The project needs these tools, which the chip machine carries: ngspice 45
 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator (through ngspice's
-vlnggen), KLayout with its Python module, Magic and Netgen for extraction and
+vlnggen, and for the model), Icarus Verilog, the OpenROAD flow scripts under
+`$FLOW_HOME`, KLayout with its Python module, Magic and Netgen for extraction and
 LVS, Python 3 with the packages of `requirements.txt`, and `signoff`, the
 sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means every failure is on the pending list,
@@ -200,7 +233,9 @@ signed off. `SIGNOFF OPEN` means every failure is on the pending list,
 | `circuits/` | one block a file, hand-written SPICE |
 | `layout/` | the stage's layout script, its PCell helper, picture script and the finger join of its extraction |
 | `rtl/` | `adc_logic.sv`, alignment and add-only correction |
-| `benches/` | converter benches (ramp, wake, pd, residue, stage_residue, loop, startup) and `blocks/` for block benches |
+| `model/` | the real-number model `adc_model.sv`, its parameter reader and the record testbench |
+| `flow/` | the stock-flow script, its configuration and constraints for adc_logic |
+| `benches/` | converter benches (ramp, wake, pd, residue, stage_residue, loop, startup), the model's block simulations (`model_blocks.sp`), `blocks/` for block benches and `logic/` for the logic and reset benches |
 | `measure/` | Python measurement code read by the benches' post scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, verification, layout pictures |
