@@ -647,3 +647,43 @@ and the fix that was applied. Entries are grouped by block.
    ngspice's load and factor times. On a 1 ms RC deck the line read 4.11 s
    where /usr/bin/time read 4.31 s of user and system time for the whole
    command, the shell and Python of that line included.
+
+9. Model and logic
+------------------
+
+9.1 Cost of the model's block simulations
+   The first cut of the block deck (six extracted stages, their loads and
+   the flashes, six amplifications) took 275 CPU seconds at ss_hot for the
+   gain part alone at reltol 1e-4. At reltol 1e-3 it took 103 s. With the
+   threshold search and the phase generator a whole run takes 323 to 345 s
+   (signoff sim of the model bench at tt and ss_hot, seeds 1 and 2, four
+   runs at once on 8 cores). Moving the phase generator's CLK edges onto the
+   bench's phase edges saved about 5%. The plan's 2 CPU minutes are missed
+   by a factor of about 2.8, and the miss stands in the pending list.
+
+9.2 Power-on stall with the phase generator in the block deck
+   With the phase generator added, the deck stopped 14 ns into the power-on
+   with 'timestep too small' at VREFP, at ss_hot. Its flops and the hold
+   latches resolve while the rail ramps. The power-on now runs at trtol 1
+   and the rest at trtol 7, as in the converter decks.
+
+9.3 Flash threshold outside its search
+   The flash search first stepped 32 mV and then 16 mV about each ideal
+   threshold. At ss_hot with seed 1 the upper flash comparator decided 0 at
+   +248 mV, so its threshold lay outside the search and the run failed. The
+   steps are now 64 mV and 32 mV, which reach 96 mV either side, and the
+   stage searches step 64, 32, 16 and 8 mV.
+
+9.4 VALID one edge later than its count
+   adc_logic raised VALID on CLKD edge WAKE_EDGES + 1 after PDS fell. The
+   counter now stops one short, so VALID rises on edge WAKE_EDGES. The wake
+   runs at the four corners have every code within 1 LSB from edge 5, and
+   WAKE_EDGES is 7, which raises VALID 0.91 us after PD at the slower
+   release and leaves two edges of margin.
+
+9.5 Block simulations without noise and tracking
+   The parameter file holds each stage's noise and the tracking time
+   constant of its sampling network, and the model applies both, but the
+   block deck has no .noise or .ac analysis yet. Both stand at zero in every
+   model run, so SNDR holds no kT/C or op-amp noise. This stands in the
+   pending list.
