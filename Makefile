@@ -266,7 +266,7 @@ MODEL_RUNS = $(BUILD)/model_run
 .PHONY: model model_check flow
 
 model: $(CONVERTER) model_build
-	@echo "model: block simulations and a model run at $(CORNER) for seeds 1 to $(SEED), about 3 CPU minutes each"
+	@echo "model: block simulations and a model run at $(CORNER) for seeds 1 to $(SEED), about 6 CPU minutes each"
 	-signoff sim $(CONFIG) model --corner $(CORNER) --samples $(SEED) -j $(SEED) \
 	    --out $(MODEL_RUNS) > $(BUILD)/model_run.log 2>&1
 	@run=$$(grep -l "mismatch seed $(SEED)," $(MODEL_RUNS)/spec/model/*/command.log 2>/dev/null | head -n 1); \
