@@ -256,27 +256,31 @@ wake_edges: $(CONVERTER)
 # -----------------------------------------------------------------------------
 # Model runs and the logic's flow
 # -----------------------------------------------------------------------------
-# model runs the model bench of signoff/adc.toml at one corner for mismatch
-# seeds 1 to SEED, and prints the figures and parameters of seed SEED.
-# model_check is the planted circuit fault's own test: one model run at tt,
-# failing when the missing_codes row misses.
+# model runs the model bench of signoff/adc.toml at one corner and prints
+# the figures and parameters of mismatch seed SEED. signoff sim draws no
+# samples or two and more, so SEED = 1 runs seed 2 beside it, and SEED = 0
+# is the run without mismatch. model_check is the planted circuit fault's own
+# test: one model run at tt without mismatch, failing on any missing code.
 SEED ?= 1
 MODEL_RUNS = $(BUILD)/model_run
+MODEL_SAMPLES = $(if $(filter 0,$(SEED)),0,$(if $(filter 1,$(SEED)),2,$(SEED)))
 
 .PHONY: model model_check flow
 
 model: $(CONVERTER) model_build
-	@echo "model: block simulations and a model run at $(CORNER) for seeds 1 to $(SEED), about 6 CPU minutes each"
-	-signoff sim $(CONFIG) model --corner $(CORNER) --samples $(SEED) -j $(SEED) \
+	@echo "model: block simulations and a model run at $(CORNER) for $(MODEL_SAMPLES) samples, about 4 CPU minutes each"
+	-signoff sim $(CONFIG) model --corner $(CORNER) --samples $(MODEL_SAMPLES) -j $(if $(filter 0,$(MODEL_SAMPLES)),1,$(MODEL_SAMPLES)) \
 	    --out $(MODEL_RUNS) > $(BUILD)/model_run.log 2>&1
 	@run=$$(grep -l "mismatch seed $(SEED)," $(MODEL_RUNS)/spec/model/*/command.log 2>/dev/null | head -n 1); \
 	test -n "$$run" || { echo "model: no run of seed $(SEED), see $(BUILD)/model_run.log"; exit 1; }; \
-	cat $$run; grep -E "^row " $(BUILD)/model_run.log
+	cat $$run; grep -E "^row " $(BUILD)/model_run.log || true
 
 model_check: $(CONVERTER) model_build
-	-signoff sim $(CONFIG) model --corner tt --samples 1 --out $(BUILD)/model_check > $(BUILD)/model_check.log 2>&1
-	@grep -E "^row missing_codes" $(BUILD)/model_check.log || { echo "model_check: no missing_codes row, see $(BUILD)/model_check.log"; exit 1; }
-	@grep -qE "^row missing_codes, met" $(BUILD)/model_check.log || { echo "model_check: the missing_codes row missed"; exit 1; }
+	-signoff sim $(CONFIG) model --corner tt --samples 0 --out $(BUILD)/model_check > $(BUILD)/model_check.log 2>&1
+	@log=$(BUILD)/model_check/spec/model/tt/command.log; \
+	codes=$$(sed -n 's/^missing_codes = //p' $$log 2>/dev/null); \
+	test -n "$$codes" || { echo "model_check: the model run printed no missing_codes, see $$log"; exit 1; }; \
+	echo "model_check: missing_codes = $$codes"; test "$$codes" = 0
 
 flow:
 	@flow/run.sh

@@ -14,7 +14,7 @@
 .param tper     = 100n
 .param tedge    = 200p
 .param tramp    = 20n
-.param tpd      = 60n
+.param tpd      = 30n
 .param tpreset  = 150n
 .param tfirst   = {tpd + tpreset + 2n}
 .param tlead    = 0.62n
@@ -23,7 +23,7 @@
 .param tlag2    = 0.38n
 .param teb_fall = 0.14n
 .param teb_rise = 0.13n
-.param cycles   = 6
+.param cycles   = 4
 
 * Mid-rail instants within a cycle
 .param t1_fall  = {tper / 2 - tgap}
@@ -35,17 +35,17 @@
 .param t2e_dn   = {t2_fall - tlead}
 
 * Threshold search after the last amplification: PH1 rises again at
-* tsearch and the top plates open tsearch_open later. The comparators of
-* stages 1, 3 and 5 and of the flash decide at tdecide + n tstep, n = 0 to
-* steps - 1, and those of stages 2, 4 and 6 tstagger later, each for thigh.
+* tsearch and the top plates open tsearch_open later. Every comparator
+* decides at tdecide + n tstep, n = 0 to steps - 1, for thigh. Odd and even
+* stages decide together here, unlike in the converter, since a stagger
+* doubles the search's cost.
 .param tsearch      = {tfirst + cycles * tper}
 .param tsearch_open = 10n
 .param tstep        = 20n
 .param thigh        = 10n
-.param tstagger     = 10n
-.param tdecide      = {tsearch + 20n}
-.param steps        = 10
-.param tstop        = {tdecide + steps * tstep + tstagger}
+.param tdecide      = {tsearch + 15n}
+.param steps        = 8
+.param tstop        = {tdecide + steps * tstep}
 
 * -----------------------------------------------------------------------------
 * Supplies, references, taps and bias
@@ -129,22 +129,18 @@ Vph2ebg ph2eb_src phase_rail pulse(0 {-vdd} {tfirst + t2e_up - teb_rise - tedge 
 +                               {t2e_dn + teb_fall - t2e_up + teb_rise - tedge} {tper} {cycles})
 Rph2eb ph2eb_src PH2EB 200
 
-* Comparator clocks. In amplification both follow PH1EB, so that every stage
-* decides as PH1E falls. Each is buffered by an inv_8, as in the phase
-* generator, and CK1B drives nine comparators like PH1EB in the converter:
-* those of stages 1, 3 and 5 and of the flash under test. CK2B drives stages
-* 2, 4 and 6.
+* Comparator clocks. Both follow PH1EB, so that every stage decides as PH1E
+* falls in amplification, and together in the search. Each is buffered by an
+* inv_8, as in the phase generator, and CK1B drives nine comparators like
+* PH1EB in the converter: those of stages 1, 3 and 5 and of the flash under
+* test. CK2B drives stages 2, 4 and 6.
 Vck1g  ck1_g    phase_rail pulse(0 {-vdd} {tfirst + t1e_up - teb_rise - tedge / 2} {tedge} {tedge}
 +                               {t1e_dn + teb_fall - t1e_up + teb_rise - tedge} {tper} {cycles})
 Vck1r  ck1_r    ck1_g  pwl(0 0 {tsearch + t1e_up - teb_rise - tedge / 2} 0 {tsearch + t1e_up - teb_rise + tedge / 2} {-vdd})
 Vck1s  ck1_in   ck1_r  pulse(0 {vdd} {tdecide - tedge / 2} {tedge} {tedge} {thigh - tedge} {tstep} {steps})
 XBck1  ck1_b    ck1_in VDDA 0 sg13g2_inv_2
 XDck1  CK1B     ck1_b  VDDA 0 sg13g2_inv_8
-Vck2g  ck2_g    phase_rail pulse(0 {-vdd} {tfirst + t1e_up - teb_rise - tedge / 2} {tedge} {tedge}
-+                               {t1e_dn + teb_fall - t1e_up + teb_rise - tedge} {tper} {cycles})
-Vck2r  ck2_r    ck2_g  pwl(0 0 {tsearch + t1e_up - teb_rise - tedge / 2} 0 {tsearch + t1e_up - teb_rise + tedge / 2} {-vdd})
-Vck2s  ck2_in   ck2_r  pulse(0 {vdd} {tdecide + tstagger - tedge / 2} {tedge} {tedge} {thigh - tedge} {tstep} {steps})
-XBck2  ck2_b    ck2_in VDDA 0 sg13g2_inv_2
+XBck2  ck2_b    ck1_in VDDA 0 sg13g2_inv_2
 XDck2  CK2B     ck2_b  VDDA 0 sg13g2_inv_8
 Xwck1  CK1B     0 cparasitic c=40f
 Xwck2  CK2B     0 cparasitic c=30f
@@ -152,34 +148,29 @@ Xwck2  CK2B     0 cparasitic c=30f
 * -----------------------------------------------------------------------------
 * Inputs
 * -----------------------------------------------------------------------------
-* Two inputs per DAC state, at the Gauss points of each state's range
-* (-0.3375 and -0.1625 V at D = -1, -0.0575 and +0.0575 V at D = 0, +0.1625
-* and +0.3375 V at D = +1), so that each pair's slope is the best straight
-* line through a smooth residue. Each stage takes them in its own order, so
-* that the stages load the references in different DAC states. Level j + 1
-* is applied 10 ns into amplification j.
-.param lm2 = -0.3375
-.param lm1 = -0.1625
-.param lz1 = -0.0575
-.param lz2 =  0.0575
-.param lp1 =  0.1625
-.param lp2 =  0.3375
-.param tl1 = {tfirst + 0 * tper + t2_rise + 10n}
-.param tl2 = {tfirst + 1 * tper + t2_rise + 10n}
-.param tl3 = {tfirst + 2 * tper + t2_rise + 10n}
-.param tl4 = {tfirst + 3 * tper + t2_rise + 10n}
-.param tl5 = {tfirst + 4 * tper + t2_rise + 10n}
-.param tl6 = {tfirst + 5 * tper + t2_rise + 10n}
+* Four inputs: two at D = -1, from which the gain comes, one at D = 0 and
+* one at D = +1 (-0.34, -0.18, 0 and +0.26 V). Each lies at least 80 mV from
+* the ideal thresholds, and the fit takes any input that the comparators put
+* in another state. Each stage takes them in its own order, so that the
+* stages load the references in different DAC states. Level j + 1 is applied
+* as PH1 rises in cycle j + 1, so that it adds no edge of its own.
+.param la = -0.34
+.param lb = -0.18
+.param lc =  0.0
+.param ld =  0.26
+.param tl1 = {tfirst + 1 * tper - tedge / 2}
+.param tl2 = {tfirst + 2 * tper - tedge / 2}
+.param tl3 = {tfirst + 3 * tper - tedge / 2}
+.param tl4 = {tfirst + 4 * tper - tedge / 2}
 
-* Each stage's input is 0.6 V plus and minus half of its level, its search
-* offset and its DC offset xdc, through 200 ohm a side. During the search
-* SELL puts the input near the DL threshold and SELH near the DH threshold,
-* and each of the two accumulators moves the input by the step that its
-* window carries, down after a decision of 1 and up after a 0. The
-* accumulators leak through 1 Tohm so that an operating point exists.
-.subckt stage_drive INP INN LEV SELL SELH WINL WINH DH DL VDDA xdc=0
-Vdc   dc   0    {xdc}
-Bcmd  cmd  0    V = v(LEV) + v(dc) + v(SELL) * (v(ACCL) - 0.1) + v(SELH) * (v(ACCH) + 0.1)
+* Each stage's input is 0.6 V plus and minus half of its level and of its
+* search offset, through 200 ohm a side. During the search SELL puts the
+* input near the DL threshold and SELH near the DH threshold, and each of
+* the two accumulators moves the input by the step that its window carries,
+* down after a decision of 1 and up after a 0. The accumulators leak through
+* 1 Tohm so that an operating point exists.
+.subckt stage_drive INP INN LEV SELL SELH WINL WINH DH DL VDDA
+Bcmd  cmd  0    V = v(LEV) + v(SELL) * (v(ACCL) - 0.1) + v(SELH) * (v(ACCH) + 0.1)
 Bip   ip   0    V = 0.6 + 0.5 * v(cmd)
 Bin   in   0    V = 0.6 - 0.5 * v(cmd)
 Rip   ip   INP  200
@@ -192,66 +183,60 @@ Rah   ACCH 0    1T
 Bah   0    ACCH I = 1p * v(WINH) * (1 - 2 * v(DH) / max(v(VDDA), 0.5))
 .ends stage_drive
 
-Vlev1 LEV1 0 pwl(0 {lm2} {tl1} {lm2} {tl1 + 1n} {lm1} {tl2} {lm1} {tl2 + 1n} {lz1}
-+     {tl3} {lz1} {tl3 + 1n} {lz2} {tl4} {lz2} {tl4 + 1n} {lp1} {tl5} {lp1} {tl5 + 1n} {lp2} {tl6} {lp2} {tl6 + 1n} 0)
-Vlev2 LEV2 0 pwl(0 {lm1} {tl1} {lm1} {tl1 + 1n} {lz1} {tl2} {lz1} {tl2 + 1n} {lz2}
-+     {tl3} {lz2} {tl3 + 1n} {lp1} {tl4} {lp1} {tl4 + 1n} {lp2} {tl5} {lp2} {tl5 + 1n} {lm2} {tl6} {lm2} {tl6 + 1n} 0)
-Vlev3 LEV3 0 pwl(0 {lz1} {tl1} {lz1} {tl1 + 1n} {lz2} {tl2} {lz2} {tl2 + 1n} {lp1}
-+     {tl3} {lp1} {tl3 + 1n} {lp2} {tl4} {lp2} {tl4 + 1n} {lm2} {tl5} {lm2} {tl5 + 1n} {lm1} {tl6} {lm1} {tl6 + 1n} 0)
-Vlev4 LEV4 0 pwl(0 {lz2} {tl1} {lz2} {tl1 + 1n} {lp1} {tl2} {lp1} {tl2 + 1n} {lp2}
-+     {tl3} {lp2} {tl3 + 1n} {lm2} {tl4} {lm2} {tl4 + 1n} {lm1} {tl5} {lm1} {tl5 + 1n} {lz1} {tl6} {lz1} {tl6 + 1n} 0)
-Vlev5 LEV5 0 pwl(0 {lp1} {tl1} {lp1} {tl1 + 1n} {lp2} {tl2} {lp2} {tl2 + 1n} {lm2}
-+     {tl3} {lm2} {tl3 + 1n} {lm1} {tl4} {lm1} {tl4 + 1n} {lz1} {tl5} {lz1} {tl5 + 1n} {lz2} {tl6} {lz2} {tl6 + 1n} 0)
-Vlev6 LEV6 0 pwl(0 {lp2} {tl1} {lp2} {tl1 + 1n} {lm2} {tl2} {lm2} {tl2 + 1n} {lm1}
-+     {tl3} {lm1} {tl3 + 1n} {lz1} {tl4} {lz1} {tl4 + 1n} {lz2} {tl5} {lz2} {tl5 + 1n} {lp1} {tl6} {lp1} {tl6 + 1n} 0)
+.subckt levels LEV v1=0 v2=0 v3=0 v4=0 t1=0 t2=0 t3=0 t4=0 tedge=0.2n
+V1 LEV 0 pwl(0 {v1} {t1} {v1} {t1 + tedge} {v2} {t2} {v2} {t2 + tedge} {v3}
++           {t3} {v3} {t3 + tedge} {v4} {t4} {v4} {t4 + tedge} 0)
+.ends levels
+
+Xlev1 LEV1 levels v1={la} v2={lb} v3={lc} v4={ld} t1={tl1} t2={tl2} t3={tl3} t4={tl4} tedge={tedge}
+Xlev2 LEV2 levels v1={lb} v2={lc} v3={ld} v4={la} t1={tl1} t2={tl2} t3={tl3} t4={tl4} tedge={tedge}
+Xlev3 LEV3 levels v1={lc} v2={ld} v3={la} v4={lb} t1={tl1} t2={tl2} t3={tl3} t4={tl4} tedge={tedge}
+Xlev4 LEV4 levels v1={ld} v2={la} v3={lb} v4={lc} t1={tl1} t2={tl2} t3={tl3} t4={tl4} tedge={tedge}
+Xlev5 LEV5 levels v1={la} v2={lb} v3={lc} v4={ld} t1={tl1} t2={tl2} t3={tl3} t4={tl4} tedge={tedge}
+Xlev6 LEV6 levels v1={lb} v2={lc} v3={ld} v4={la} t1={tl1} t2={tl2} t3={tl3} t4={tl4} tedge={tedge}
 
 * -----------------------------------------------------------------------------
 * Threshold search
 * -----------------------------------------------------------------------------
-* Five decisions find each stage threshold, DL first and then DH, with steps
-* of 64, 32, 16 and 8 mV, which reaches 120 mV either side and leaves it
-* within an 8 mV bracket. Each window
-* opens 0.5 ns after the comparator clock falls, while the latch
-* holds the decision, and carries its step for 2 ns. The flash input looks
-* for each of its three thresholds in turn with three decisions and steps of
-* 64 and 32 mV, since a flash threshold error is divided by 64 at the input.
-* Steps of 32 and 16 mV missed a flash threshold 48 mV above +Vr/2 at ss_hot
-* with mismatch.
+* Four decisions find each stage threshold, DL first and then DH, with
+* steps of 64, 32 and 16 mV, which reaches 112 mV either side and leaves it
+* within a 16 mV bracket. Redundancy absorbs a threshold error, so the
+* bracket moves no figure of the model. Each window opens 0.5 ns after the
+* comparator clock falls, while the latch holds the decision, and carries
+* its step for 2 ns. A window is a smooth pulse of a behavioural source: a
+* piecewise-linear one sets four breakpoints, and each breakpoint costs the
+* whole deck a run of short steps. A difference of two functions in a
+* behavioural source inside a subcircuit evaluates wrongly in this ngspice,
+* so each window is written as a sum.
 .param tw   = 2n
-.param tr   = 0.2n
+.param tr   = 0.1n
 .param tw0  = {tdecide + thigh + 0.5n}
-.param sw   = {1 / (tw - tr)}
-.param tdh  = {tdecide + 5 * tstep - 4n}
-.param tdf2 = {tdecide + 3 * tstep - 4n}
-.param tdf3 = {tdecide + 6 * tstep - 4n}
+.param sw   = {1 / tw}
+.param tdh  = {tdecide + 4 * tstep - 4n}
 
-.subckt step_train OUT t0=0 tstep=20n tw=2n tr=0.2n sw=1 s0=0.064 s1=0.032 s2=0.016 s3=0.008
-V1 OUT n1 pwl(0 0 {t0} 0 {t0 + tr} {s0 * sw} {t0 + tw - tr} {s0 * sw} {t0 + tw} 0)
-V2 n1  n2 pwl(0 0 {t0 + tstep} 0 {t0 + tstep + tr} {s1 * sw} {t0 + tstep + tw - tr} {s1 * sw} {t0 + tstep + tw} 0)
-V3 n2  n3 pwl(0 0 {t0 + 2 * tstep} 0 {t0 + 2 * tstep + tr} {s2 * sw} {t0 + 2 * tstep + tw - tr} {s2 * sw} {t0 + 2 * tstep + tw} 0)
-V4 n3  0  pwl(0 0 {t0 + 3 * tstep} 0 {t0 + 3 * tstep + tr} {s3 * sw} {t0 + 3 * tstep + tw - tr} {s3 * sw} {t0 + 3 * tstep + tw} 0)
-.ends step_train
+.subckt window OUT REF t0=0 tw=2n tr=0.1n a=1
+B1 OUT REF V = {a / 2} * (tanh((time - {t0}) / {tr}) + tanh(({t0 + tw} - time) / {tr}))
+.ends window
 
-.subckt step_pair OUT t0=0 tstep=20n tw=2n tr=0.2n sw=1 s0=0.064 s1=0.032
-V1 OUT n1 pwl(0 0 {t0} 0 {t0 + tr} {s0 * sw} {t0 + tw - tr} {s0 * sw} {t0 + tw} 0)
-V2 n1  0  pwl(0 0 {t0 + tstep} 0 {t0 + tstep + tr} {s1 * sw} {t0 + tstep + tw - tr} {s1 * sw} {t0 + tstep + tw} 0)
-.ends step_pair
+.subckt step_three OUT t0=0 t1=0 t2=0 tw=2n tr=0.1n sw=1 s0=0.128 s1=0.064 s2=0.032
+X1 OUT n1 window t0={t0} tw={tw} tr={tr} a={sw * s0}
+X2 n1  n2 window t0={t1} tw={tw} tr={tr} a={sw * s1}
+X3 n2  0  window t0={t2} tw={tw} tr={tr} a={sw * s2}
+.ends step_three
 
-Vsell1 SELL1 0 pwl(0 0 {tsearch - 1n} 0 {tsearch} 1 {tdh} 1 {tdh + 1n} 0)
-Vselh1 SELH1 0 pwl(0 0 {tdh} 0 {tdh + 1n} 1)
-Vsell2 SELL2 0 pwl(0 0 {tsearch - 1n} 0 {tsearch} 1 {tdh + tstagger} 1 {tdh + tstagger + 1n} 0)
-Vselh2 SELH2 0 pwl(0 0 {tdh + tstagger} 0 {tdh + tstagger + 1n} 1)
-Xwl1   WINL1 step_train t0={tw0}                        tstep={tstep} tw={tw} tr={tr} sw={sw}
-Xwh1   WINH1 step_train t0={tw0 + 5 * tstep}            tstep={tstep} tw={tw} tr={tr} sw={sw}
-Xwl2   WINL2 step_train t0={tw0 + tstagger}             tstep={tstep} tw={tw} tr={tr} sw={sw}
-Xwh2   WINH2 step_train t0={tw0 + tstagger + 5 * tstep} tstep={tstep} tw={tw} tr={tr} sw={sw}
+Vsell  SELL 0 pwl(0 0 {tsearch - 1n} 0 {tsearch} 1 {tdh} 1 {tdh + 1n} 0)
+Vselh  SELH 0 pwl(0 0 {tdh} 0 {tdh + 1n} 1)
+Xwl    WINL step_three t0={tw0} t1={tw0 + tstep} t2={tw0 + 2 * tstep} tw={tw} tr={tr} sw={sw}
++                  s0=0.064 s1=0.032 s2=0.016
+Xwh    WINH step_three t0={tw0 + 4 * tstep} t1={tw0 + 5 * tstep} t2={tw0 + 6 * tstep} tw={tw} tr={tr} sw={sw}
++                  s0=0.064 s1=0.032 s2=0.016
 
-Xdrv1 IN1P IN1N LEV1 SELL1 SELH1 WINL1 WINH1 DH1 DL1 VDDA stage_drive
-Xdrv2 IN2P IN2N LEV2 SELL2 SELH2 WINL2 WINH2 DH2 DL2 VDDA stage_drive
-Xdrv3 IN3P IN3N LEV3 SELL1 SELH1 WINL1 WINH1 DH3 DL3 VDDA stage_drive
-Xdrv4 IN4P IN4N LEV4 SELL2 SELH2 WINL2 WINH2 DH4 DL4 VDDA stage_drive
-Xdrv5 IN5P IN5N LEV5 SELL1 SELH1 WINL1 WINH1 DH5 DL5 VDDA stage_drive
-Xdrv6 IN6P IN6N LEV6 SELL2 SELH2 WINL2 WINH2 DH6 DL6 VDDA stage_drive
+Xdrv1 IN1P IN1N LEV1 SELL SELH WINL WINH DH1 DL1 VDDA stage_drive
+Xdrv2 IN2P IN2N LEV2 SELL SELH WINL WINH DH2 DL2 VDDA stage_drive
+Xdrv3 IN3P IN3N LEV3 SELL SELH WINL WINH DH3 DL3 VDDA stage_drive
+Xdrv4 IN4P IN4N LEV4 SELL SELH WINL WINH DH4 DL4 VDDA stage_drive
+Xdrv5 IN5P IN5N LEV5 SELL SELH WINL WINH DH5 DL5 VDDA stage_drive
+Xdrv6 IN6P IN6N LEV6 SELL SELH WINL WINH DH6 DL6 VDDA stage_drive
 
 .subckt flash_drive INP INN SEL1 SEL2 SEL3 WIN1 WIN2 WIN3 DF1 DF2 DF3 VDDA
 Bcmd  cmd  0    V = v(SEL1) * (v(ACC1) - 0.2) + v(SEL2) * v(ACC2) + v(SEL3) * (v(ACC3) + 0.2)
@@ -270,12 +255,25 @@ Ra3   ACC3 0    1T
 Ba3   0    ACC3 I = 1p * v(WIN3) * (1 - 2 * v(DF3) / max(v(VDDA), 0.5))
 .ends flash_drive
 
-Vself1 SELF1 0 pwl(0 0 {tsearch - 1n} 0 {tsearch} 1 {tdf2} 1 {tdf2 + 1n} 0)
+* The flash under test decides on CK1B in every cycle, so its search starts
+* in the residue cycles: the lower threshold takes the decisions of cycles 0
+* to 3, the middle one search steps 0 to 3 and the upper one steps 4 to 7.
+* The outer ones move by 128, 64 and 32 mV, which reaches 224 mV and leaves a
+* 32 mV bracket: at ss_cold one lay over 144 mV outside +-Vr/2 with
+* mismatch. The middle one moves by 160, 80 and 40 mV, which reaches 280 mV,
+* so that a middle comparator wired to the outer taps is still found. A
+* bracket of 40 mV at the flash is 0.1 LSB of the converter at most. In a
+* cycle the window opens 10 ns into amplification.
+.param tcw0 = {tfirst + 0.5 * tper + 10n}
+.param tdf2 = {tsearch - 1n}
+.param tdf3 = {tdecide + 4 * tstep - 4n}
+Vself1 SELF1 0 pwl(0 1 {tdf2} 1 {tdf2 + 1n} 0)
 Vself2 SELF2 0 pwl(0 0 {tdf2} 0 {tdf2 + 1n} 1 {tdf3} 1 {tdf3 + 1n} 0)
 Vself3 SELF3 0 pwl(0 0 {tdf3} 0 {tdf3 + 1n} 1)
-Xwf1  WINF1 step_pair t0={tw0}             tstep={tstep} tw={tw} tr={tr} sw={sw}
-Xwf2  WINF2 step_pair t0={tw0 + 3 * tstep} tstep={tstep} tw={tw} tr={tr} sw={sw}
-Xwf3  WINF3 step_pair t0={tw0 + 6 * tstep} tstep={tstep} tw={tw} tr={tr} sw={sw}
+Xwf1  WINF1 step_three t0={tcw0} t1={tcw0 + tper} t2={tcw0 + 2 * tper} tw={tw} tr={tr} sw={sw}
+Xwf2  WINF2 step_three t0={tw0} t1={tw0 + tstep} t2={tw0 + 2 * tstep} tw={tw} tr={tr} sw={sw}
++                      s0=0.160 s1=0.080 s2=0.040
+Xwf3  WINF3 step_three t0={tw0 + 4 * tstep} t1={tw0 + 5 * tstep} t2={tw0 + 6 * tstep} tw={tw} tr={tr} sw={sw}
 Xdrvf FLP FLN SELF1 SELF2 SELF3 WINF1 WINF2 WINF3 DF1 DF2 DF3 VDDA flash_drive
 
 * -----------------------------------------------------------------------------
@@ -417,7 +415,6 @@ Xwpg2e PG2E 0 cparasitic c=300f
 .csparam tdecide_cs = {tdecide}
 .csparam tstep_cs   = {tstep}
 .csparam thigh_cs   = {thigh}
-.csparam tstagger_cs = {tstagger}
 
 .save v(VDDA) v(PH1E) v(PH2) v(VREFP) v(VREFN)
 +     v(IN1P) v(IN1N) v(R1P) v(R1N) v(DH1) v(DL1)
@@ -437,7 +434,7 @@ option reltol = 1e-3
 * generator's flops and the comparators' hold latches resolve while the rail
 * ramps and stall the step at trtol 7.
 option trtol = 1
-stop when time > 90n
+stop when time > 45n
 run
 option trtol = 7
 delete all
@@ -453,7 +450,7 @@ meas tran vsup find v(VDDA) at=$&tsearch_cs
 let vh = vsup / 2
 let vref = v(VREFP) - v(VREFN)
 let count = 0
-foreach j 0 1 2 3 4 5
+foreach j 0 1 2 3
   let count = count + 1
   meas tran ts_{$j} when v(PH1E)=vh fall=$&count
   meas tran ta_{$j} when v(PH2)=vh rise=$&count
@@ -463,7 +460,7 @@ end
 foreach s 1 2 3 4 5 6
   let vid = v(IN{$s}P) - v(IN{$s}N)
   let vod = v(R{$s}P) - v(R{$s}N)
-  foreach j 0 1 2 3 4 5
+  foreach j 0 1 2 3
     meas tran x_{$s}_{$j} find vid at=ts_{$j}
     foreach t 4 6 8 10 12 15 18 22 26 30 45
       let at = ta_{$j} + $t * 1e-9
@@ -488,13 +485,13 @@ echo "pg_amp2 = $&pg_amp2"
 
 * Threshold search
 * Each decision's input is read just before its comparator clock rises, and
-* its decisions 1 ns before the clock falls.
+* its decisions 1 ns before the clock falls. The flash's decisions 0 to 3
+* are those of the residue cycles.
 foreach s 1 2 3 4 5 6
   let vid = v(IN{$s}P) - v(IN{$s}N)
-  let odd = $s - 2 * floor($s / 2)
   let count = 0
-  foreach i 0 1 2 3 4 5 6 7 8 9
-    let at = tdecide_cs + count * tstep_cs + (1 - odd) * tstagger_cs - 0.1e-9
+  foreach i 0 1 2 3 4 5 6 7
+    let at = tdecide_cs + count * tstep_cs - 0.1e-9
     meas tran q_{$s}_{$i} find vid at=at
     let at = at + thigh_cs - 0.9e-9
     meas tran qh_{$s}_{$i} find v(DH{$s}) at=at
@@ -503,8 +500,15 @@ foreach s 1 2 3 4 5 6
   end
 end
 let vfl = v(FLP) - v(FLN)
+foreach j 0 1 2 3
+  meas tran f_{$j} find vfl at=ts_{$j}
+  let at = ta_{$j} + 45e-9
+  meas tran f1_{$j} find v(DF1) at=at
+  meas tran f2_{$j} find v(DF2) at=at
+  meas tran f3_{$j} find v(DF3) at=at
+end
 let count = 0
-foreach i 0 1 2 3 4 5 6 7 8
+foreach i 4 5 6 7 8 9 10 11
   let at = tdecide_cs + count * tstep_cs - 0.1e-9
   meas tran f_{$i} find vfl at=at
   let at = at + thigh_cs - 0.9e-9

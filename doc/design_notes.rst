@@ -655,11 +655,12 @@ and the fix that was applied. Entries are grouped by block.
    The first cut of the block deck (six extracted stages, their loads and
    the flashes, six amplifications) took 275 CPU seconds at ss_hot for the
    gain part alone at reltol 1e-4. At reltol 1e-3 it took 103 s. With the
-   threshold search and the phase generator a whole run takes 323 to 345 s
+   threshold search and the phase generator a whole run took 323 to 345 s
    (signoff sim of the model bench at tt and ss_hot, seeds 1 and 2, four
    runs at once on 8 cores). Moving the phase generator's CLK edges onto the
-   bench's phase edges saved about 5%. The plan's 2 CPU minutes are missed
-   by a factor of about 2.8, and the miss stands in the pending list.
+   bench's phase edges saved about 5%. Section 9.7 gives the cut that
+   followed. The plan's 2 CPU minutes stay missed, and the miss stands in the
+   pending list.
 
 9.2 Power-on stall with the phase generator in the block deck
    With the phase generator added, the deck stopped 14 ns into the power-on
@@ -687,3 +688,73 @@ and the fix that was applied. Entries are grouped by block.
    block deck has no .noise or .ac analysis yet. Both stand at zero in every
    model run, so SNDR holds no kT/C or op-amp noise. This stands in the
    pending list.
+
+9.6 Gain fit with a third input in one DAC state
+   The first fit took exactly two inputs in each DAC state. The extracted
+   comparators sit 9 to 25 mV inside +-Vr/4 (the threshold row of the
+   extracted stage), and with mismatch a stage's DL threshold rose above
+   -57.5 mV, so the input at
+   -57.5 mV fell into D = -1 (stage 6 at tt seed 4 and at ss_hot, stage 2 at
+   ff_hot at every seed). Seven of 16 model runs at 10 MS/s then gave no
+   figure. The fit is now one least-squares line with one gain and a level
+   for each DAC state, over every input in whichever state its comparators
+   put it. It needs an input in each state and two at least 50 mV apart in
+   one of them, and the inputs sit 80 mV or more from the ideal thresholds.
+
+9.7 Cost cut of the block deck
+   A run was timed at tt with the process's CPU time printed at each stage
+   of the transient. Of 326 CPU seconds the power-on took 37, each of the six
+   amplifications 20 to 32 and the threshold search 130, at 4,905
+   timepoints and 18,451 Newton iterations. Device load was 74% of the time,
+   as kit note 2.15 says: about 2,500 PSP devices at every iteration. The
+   cut keeps every instance and takes timepoints out. Four amplifications
+   replace six (two inputs at D = -1 give the gain, one each the other
+   levels), a level changes as PH1 rises rather than 10 ns into
+   amplification, and PD falls at 30 ns. Odd and even stages decide
+   together in the search, which halves its comparator events, and the
+   flash under test starts its search in the residue cycles, where its
+   clock runs anyway. Each search window is a smooth tanh pulse of a
+   behavioural source in place of a piecewise-linear source, whose four
+   breakpoints each forced a run of short steps on the whole deck. A run
+   then took 197 CPU seconds at tt with six search steps. The wider flash
+   search of section 9.9 needs eight, which brings it to 227 to 270 CPU
+   seconds (signoff sim of the model bench on this tree, 32 runs, eight at
+   once on 8 cores).
+
+9.8 A difference of two functions in a behavioural source
+   The first smooth window was written as sw * (tanh(a) - tanh(b)) inside a
+   subcircuit. In this ngspice it evaluated to -4.3e-9 where 2 was due, and
+   a bare "x - 1 / (1 + exp(y))" failed the same way, while the same
+   expressions at the top level were right. The search then moved the
+   inputs by the wrong steps. Each window is now one source per pulse,
+   written as tanh(a) + tanh(-b), and a small deck checked its area before
+   the block deck used it.
+
+9.9 Flash thresholds far outside +-Vr/2
+   The extracted run at tt without mismatch reads the stage thresholds at
+   -84 and +83 mV with a 32 mV bracket, and the outer flash thresholds at
+   -224 and +225 mV. At ss_cold with seed 3 the upper flash threshold lay
+   beyond +344 mV, outside a search of 96 and 48 mV steps, and at ss_cold
+   with seed 2 the run that finished read DNL 0.73 LSB, which a flash
+   threshold error of that size explains (0.1 LSB for each 20 mV). The
+   outer flash searches now step 128, 64 and 32 mV and the middle one 160,
+   80 and 40 mV, so the planted fault's middle threshold near +225 mV is
+   found and shows as missing codes rather than as a failed search. The
+   flash comparators' systematic error is a design miss, left to the
+   comparator work of the redraw.
+
+9.10 Threshold bench selected the wrong half of its search
+   The first cut of the extracted threshold bench ramped its DL select
+   line from 0 at time zero to 1 at the end of the DL search, so the first
+   decision saw 63% of the start offset and the accumulator's steps were
+   scaled by the ramp. The select line now starts at 1. The row reads the
+   worst of both thresholds against +-Vr/4 at every corner.
+
+9.11 Timestep too small in the search at ss_hot
+   At ss_hot with seed 1 the block deck stopped 657 ns into its run, at the
+   fourth search decision, with 'timestep too small' at VREFP (reltol 1e-3,
+   trtol 7). The other 31 runs finished. A run that stops so now runs again
+   at the header's reltol of 1e-4 and keeps its first log beside the
+   second. At ss_hot with seed 1 the second run finished in 421 CPU seconds
+   after 206 s of the first, so that sample costs about 10.5 CPU minutes
+   at each clock rate.

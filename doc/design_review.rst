@@ -272,10 +272,14 @@ that covers it, or the reason it is left to the circuit work that follows.
      - The drawn comparators carry a systematic threshold shift that no bench
        measured.
      - major
-     - The model's thresholds come from the extraction. A threshold row on
-       the extracted stage and matched risers are left to the redraw.
-     - the model bench, which searches every comparator's threshold on the
-       extraction at every corner and seed; the row is pending.
+     - The model's thresholds come from the extraction, and a threshold row
+       holds the extracted stage's systematic error within 35 mV. Matched
+       risers are left to the redraw.
+     - threshold_error in signoff/stage.toml at every corner (signoff sim of
+       the threshold bench on this tree: 21.0, 19.0, 22.9 and 25.0 mV at tt,
+       ss_cold, ss_hot and ff_hot, DL at -75 to -81 mV and DH at +88.7 to
+       +90.9 mV); the model bench, which searches every comparator's
+       threshold on the extraction at every corner and seed.
    * - E6
      - The comparator decision time, the bias wake and bias_split's output
        resistance had benches but no row.

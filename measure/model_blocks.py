@@ -19,9 +19,9 @@ LOG = "model_blocks.log"
 PARAMS = "model_params.txt"
 
 STAGES = 6
-SAMPLES = 6
-STEPS = 10
-FLASH_STEPS = 9
+SAMPLES = 4
+STEPS = 8
+FLASH_STEPS = 12
 
 # Residue reading instants after the start of amplification, in ns. The
 # gains and levels are read at T_READ, and the settling fit uses FIT_TIMES,
@@ -31,9 +31,9 @@ T_READ = 45
 FIT_TIMES = (12, 15, 18, 22, 26, 30)
 
 # Decisions of each threshold search, as (first, last) step
-SEARCH_LOW = (0, 4)
-SEARCH_HIGH = (5, 9)
-SEARCH_FLASH = ((0, 2), (3, 5), (6, 8))
+SEARCH_LOW = (0, 3)
+SEARCH_HIGH = (4, 7)
+SEARCH_FLASH = ((0, 3), (4, 7), (8, 11))
 
 PHASE_FCLK = 10e6
 DEFAULT_FCLK = 10e6
@@ -41,6 +41,9 @@ DEFAULT_FCLK = 10e6
 # Kit and simulator messages that void a run
 FAILURES = re.compile(r"^\s*error\b|failed|timestep too small|singular matrix|"
                       r"gmin stepping failed|source stepping failed|transient op", re.IGNORECASE)
+TIMESTEP = re.compile(r"timestep too small", re.IGNORECASE)
+RELTOL = "option reltol = 1e-3"
+RETRY_RELTOL = "1e-4"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 CPU = re.compile(r"Process CPU time \(seconds\)\s*=\s*(\S+)")
 
@@ -154,18 +157,30 @@ def dac_states(figures, stage):
 
 
 def gains_and_levels(figures, stage):
-    params = {}
+    """One gain and a level for each DAC state, r = gain x + level, fitted
+    by least squares over every input, in whichever state the comparators
+    put it. Every state needs an input, and one of them a second."""
     samples = dac_states(figures, stage)
-    for state, suffix in ((-1, "m"), (0, "z"), (1, "p")):
-        pair = [(x, r) for x, r, d in samples if d == state]
-        if len(pair) != 2:
-            raise BlocksError(f"stage {stage}: {len(pair)} inputs decided D = {state:+d}, two expected")
-        (x1, r1), (x2, r2) = pair
-        if abs(x2 - x1) < 0.01:
-            raise BlocksError(f"stage {stage}: inputs at D = {state:+d} are {1e3 * abs(x2 - x1):.1f} mV apart")
-        gain = (r2 - r1) / (x2 - x1)
+    states = (-1, 0, 1)
+    counts = {state: sum(1 for _, _, d in samples if d == state) for state in states}
+    empty = [state for state in states if counts[state] == 0]
+    if empty:
+        raise BlocksError(f"stage {stage}: no input was decided D = {empty[0]:+d}")
+    paired = [state for state in states if counts[state] >= 2]
+    if not paired:
+        raise BlocksError(f"stage {stage}: no DAC state holds two inputs, so the gain is unknown")
+    for state in paired:
+        inputs = [x for x, _, d in samples if d == state]
+        if max(inputs) - min(inputs) < 0.05:
+            raise BlocksError(f"stage {stage}: inputs at D = {state:+d} are "
+                              f"{1e3 * (max(inputs) - min(inputs)):.1f} mV apart, under 50 mV")
+    rows = [[x] + [1.0 if d == state else 0.0 for state in states] for x, _, d in samples]
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array([r for _, r, _ in samples]), rcond=None)
+    gain = float(solution[0])
+    params = {}
+    for state, suffix, level in zip(states, ("m", "z", "p"), solution[1:]):
         params[f"gain_{suffix}"] = gain
-        params[f"level_{suffix}"] = r1 - gain * x1
+        params[f"level_{suffix}"] = float(level)
     return params
 
 
@@ -255,7 +270,7 @@ def parameters(figures):
 # Simulation
 # -----------------------------------------------------------------------------
 
-def write_deck(run_dir):
+def write_deck(run_dir, reltol=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -263,12 +278,17 @@ def write_deck(run_dir):
     for path in (header, netlist, BENCH, FLASH):
         if not Path(path).is_file():
             raise BlocksError(f"{path}: no such file")
+    bench = BENCH.read_text()
+    if reltol is not None:
+        if bench.count(RELTOL) != 1:
+            raise BlocksError(f"{BENCH}: no single '{RELTOL}' line to tighten")
+        bench = bench.replace(RELTOL, f"option reltol = {reltol}")
     lines = [
         "viera-pipe model blocks: drawn stages, their loads and the flash for the model's parameters",
         f".include {header}",
         f".include {netlist}",
         f".include {FLASH}",
-        BENCH.read_text(),
+        bench,
         ".end",
     ]
     deck = Path(run_dir) / DECK
@@ -276,17 +296,30 @@ def write_deck(run_dir):
     return deck
 
 
-def simulate(run_dir):
-    """Run the block deck in run_dir once and return the model's parameters."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(run_dir)
-    log = run_dir / LOG
+def run_deck(run_dir, reltol=None):
+    deck = write_deck(run_dir, reltol)
+    log = Path(run_dir) / LOG
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BlocksError(f"ngspice exited with {result.returncode}, see {log}")
+    return result.returncode, log
+
+
+def simulate(run_dir):
+    """Run the block deck in run_dir and return the model's parameters. A
+    run that stops on 'timestep too small' runs once more at the header's
+    reltol of 1e-4 (design notes, section 9.11); its first log is kept."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    status, log = run_deck(run_dir)
+    if TIMESTEP.search(log.read_text(errors="replace")):
+        first = log.with_name("model_blocks_first.log")
+        log.replace(first)
+        print(f"model_blocks: timestep too small at reltol 1e-3 (see {first.name}), "
+              f"run again at reltol {RETRY_RELTOL}")
+        status, log = run_deck(run_dir, RETRY_RELTOL)
+    if status != 0:
+        raise BlocksError(f"ngspice exited with {status}, see {log}")
     return parameters(parse_log(log))
 
 

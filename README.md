@@ -182,11 +182,14 @@ run by `measure/model_blocks.py` in one ngspice process). They hold the six
 extracted stages, each on its own source and loaded by a next stage's
 sampling network reset at its own VCMI, stage 6 loaded by the flash, a
 second flash for the threshold search, the ladder on the 50 ohm reference
-sources, and the phase generator for the amplification window. Gains and
-levels come from two inputs per DAC state read 45 ns into amplification,
-the settling time constant from earlier reads of the same amplifications,
-and every comparator's threshold from a successive search on the
-extraction. The block simulations have no .noise or .ac analysis yet, so
+sources, and the phase generator for the amplification window. One gain
+and the level of each DAC state come from a least-squares line through four
+inputs (two at D = -1, one each at D = 0 and D = +1) read 45 ns into
+amplification, the settling time constant from earlier reads of the same
+amplifications, and every comparator's threshold from a successive search on
+the extraction (16 mV bracket for a stage, 32 to 40 mV for the flash). A run
+of the block deck that stops with 'timestep too small' runs again at
+reltol 1e-4 (design notes, section 9.11). The block simulations have no .noise or .ac analysis yet, so
 the model runs without noise and tracking error, which stands in
 `signoff/pending`. SNDR comes from a 4096-point coherent sine of 2047 cycles
 at -0.5 dBFS, and DNL, INL and missing codes from a histogram of 2^17
@@ -209,8 +212,8 @@ commands that run one say so before they start.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make mismatch_ramp` | the tt ramp without mismatch and with two fixed mismatch seeds, three ramps of about an hour of CPU each, about two hours on two cores, printing each run's figures |
 | `make layout` | builds `build/gds/stage.gds` and the layout pictures |
-| `make model CORNER=ss_hot SEED=1` | the model's block simulations and one model run for each mismatch seed from 1 to SEED, about 6 CPU minutes each, printing the figures and every parameter of seed SEED |
-| `make model_check` | one model run at tt with seed 1, failing when missing codes appear (the planted circuit fault's own test) |
+| `make model CORNER=ss_hot SEED=1` | the model's block simulations and one model run for each mismatch seed from 1 to SEED (seeds 1 and 2 for SEED=1, no mismatch for SEED=0), about 4 CPU minutes each, printing the figures and every parameter of seed SEED |
+| `make model_check` | one model run at tt without mismatch, failing when a code is missing (the planted circuit fault's own test) |
 | `make model_build` | builds the model's record testbench with Verilator into `build/model/adc_model` |
 | `make logic_bench`, `make logic_reset` | the self-checking logic bench around the model, and the Icarus reset test of adc_logic |
 | `make flow` | adc_logic through the stock OpenROAD flow for ihp-sg13g2, printing routing violations, slack at the slow and fast corners and the library's power estimate |
