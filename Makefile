@@ -279,8 +279,9 @@ model_check: $(CONVERTER) model_build
 	-signoff sim $(CONFIG) model --corner tt --samples 0 --out $(BUILD)/model_check > $(BUILD)/model_check.log 2>&1
 	@log=$(BUILD)/model_check/spec/model/tt/command.log; \
 	codes=$$(sed -n 's/^missing_codes = //p' $$log 2>/dev/null); \
-	test -n "$$codes" || { echo "model_check: the model run printed no missing_codes, see $$log"; exit 1; }; \
-	echo "model_check: missing_codes = $$codes"; test "$$codes" = 0
+	test -n "$$codes" || { echo "model_check: the model run printed no missing_codes figure, see $$log"; exit 1; }; \
+	if [ "$$codes" = 0 ]; then echo "model_check: every code present"; \
+	else echo "model_check: $$codes codes missing"; exit 1; fi
 
 flow:
 	@flow/run.sh
