@@ -162,15 +162,15 @@ def gains_and_levels(figures, stage):
     put it. Every state needs an input, and one of them a second."""
     samples = dac_states(figures, stage)
     states = (-1, 0, 1)
-    counts = {state: sum(1 for _, _, d in samples if d == state) for state in states}
-    empty = [state for state in states if counts[state] == 0]
+    inputs_of = {state: [x for x, _, d in samples if d == state] for state in states}
+    empty = [state for state in states if not inputs_of[state]]
     if empty:
         raise BlocksError(f"stage {stage}: no input was decided D = {empty[0]:+d}")
-    paired = [state for state in states if counts[state] >= 2]
+    paired = [state for state in states if len(inputs_of[state]) >= 2]
     if not paired:
         raise BlocksError(f"stage {stage}: no DAC state holds two inputs, so the gain is unknown")
     for state in paired:
-        inputs = [x for x, _, d in samples if d == state]
+        inputs = inputs_of[state]
         if max(inputs) - min(inputs) < 0.05:
             raise BlocksError(f"stage {stage}: inputs at D = {state:+d} are "
                               f"{1e3 * (max(inputs) - min(inputs)):.1f} mV apart, under 50 mV")
