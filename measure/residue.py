@@ -10,7 +10,18 @@ import numpy as np
 from measure.record import RecordError, clock_edge, crossings, midlevel, read_columns
 
 COLUMNS = ["time", "clk", "ph1e", "ph2", "vin", "res", "dh", "dl", "vref"]
+DRIVE_COLUMNS = ["drive_p", "drive_n"]
 FULL_SCALE_PP = 0.8
+
+
+def amplification_rises(columns, first_clock, count):
+    """The first `count` rises of the amplifying phase after rising CLK edge
+    first_clock."""
+    rises = crossings(columns["time"], columns["ph2"], midlevel(columns["ph2"]), rising=True)
+    rises = rises[rises > clock_edge(columns, first_clock)][:count]
+    if len(rises) < count:
+        raise RecordError(f"{len(rises)} amplification phases in the window, {count} wanted")
+    return rises
 
 
 def residue_errors(columns, first_clock, count, delay):
@@ -19,10 +30,7 @@ def residue_errors(columns, first_clock, count, delay):
     reference it sees. The first level is the one amplified after rising
     CLK edge number first_clock, counted from zero."""
     time = columns["time"]
-    rises = crossings(time, columns["ph2"], midlevel(columns["ph2"]), rising=True)
-    rises = rises[rises > clock_edge(columns, first_clock)][:count]
-    if len(rises) < count:
-        raise RecordError(f"{len(rises)} amplification phases in the window, {count} wanted")
+    rises = amplification_rises(columns, first_clock, count)
     samples = crossings(time, columns["ph1e"], midlevel(columns["ph1e"]), rising=False)
 
     # Decisions are judged against the full-swing phase, so a record whose
@@ -44,6 +52,18 @@ def residue_errors(columns, first_clock, count, delay):
     return np.array(inputs), np.array(errors)
 
 
+def gate_drives(columns, first_clock, count, delay):
+    """Least gate drive of the two flip switches, in volts, at each reading
+    instant of residue_errors."""
+    time = columns["time"]
+    rises = amplification_rises(columns, first_clock, count)
+    at = rises + delay
+    if at[-1] > time[-1]:
+        raise RecordError("record ends before the last measuring instant")
+    drives = np.minimum(columns["drive_p"], columns["drive_n"])
+    return np.interp(at, time, drives)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Stage residue error")
     parser.add_argument("record")
@@ -51,11 +71,13 @@ def main(argv=None):
                         help="rising CLK edge, from zero, after which the first level is sampled")
     parser.add_argument("--levels", type=int, required=True)
     parser.add_argument("--delay", type=float, default=45e-9, help="s after the amplifying phase rises")
+    parser.add_argument("--drive", action="store_true", help="also read the flip switches' gate drive")
     args = parser.parse_args(argv)
 
     try:
-        columns = read_columns(args.record, COLUMNS)
+        columns = read_columns(args.record, COLUMNS + (DRIVE_COLUMNS if args.drive else []))
         inputs, errors = residue_errors(columns, args.first_clock, args.levels, args.delay)
+        drives = gate_drives(columns, args.first_clock, args.levels, args.delay) if args.drive else None
     except RecordError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
@@ -63,8 +85,11 @@ def main(argv=None):
     worst = int(np.argmax(np.abs(errors)))
     print(f"error_pct_fs = {100 * abs(errors[worst]) / FULL_SCALE_PP:.4f}")
     print(f"worst_input_v = {inputs[worst]:.4f}")
-    for x, error in zip(inputs, errors):
-        print(f"  input {x:+.4f} V  error {1e3 * error:+.3f} mV")
+    if drives is not None:
+        print(f"flip_drive_min_v = {np.min(drives):.4f}")
+    for index, (x, error) in enumerate(zip(inputs, errors)):
+        drive = f"  flip drive {drives[index]:.3f} V" if drives is not None else ""
+        print(f"  input {x:+.4f} V  error {1e3 * error:+.3f} mV{drive}")
     return 0
 
 

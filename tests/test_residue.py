@@ -13,10 +13,11 @@ VDD = 1.2
 VR = 0.4
 
 
-def record(path, levels, gain=2.0, offsets=None, sign=1.0):
+def record(path, levels, gain=2.0, offsets=None, sign=1.0, drives=None):
     """CLK rises at n T + 1 ns, PH1E falls at n T + 49 ns, PH2 rises at n T + 51 ns,
     level n is held from n T to (n + 1) T, and the residue follows
-    gain x - D Vr."""
+    gain x - D Vr. drives, a pair of per-level lists, adds the flip
+    switches' gate drive columns."""
     offsets = np.zeros(len(levels)) if offsets is None else np.asarray(offsets)
     step = 0.5e-9
     time = np.arange(0.0, PERIOD * (len(levels) + 1), step)
@@ -30,9 +31,14 @@ def record(path, levels, gain=2.0, offsets=None, sign=1.0):
     dl = (x > -0.1).astype(float)
     res = sign * (gain * x - (dh + dl - 1) * VR) + offsets[index]
     vref = np.full_like(time, VR)
+    columns = [time, clk, ph1e, ph2, x, res, dh * VDD, dl * VDD, vref]
+    names = list(residue.COLUMNS)
+    if drives is not None:
+        columns += [np.asarray(drive)[index] for drive in drives]
+        names += residue.DRIVE_COLUMNS
     with open(path, "w") as handle:
-        handle.write(" ".join(residue.COLUMNS) + "\n")
-        for row in zip(time, clk, ph1e, ph2, x, res, dh * VDD, dl * VDD, vref):
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -105,6 +111,46 @@ def test_decisions_low_throughout(tmp_path):
     record(path, levels)
     _, errors = measure(path, count=len(levels))
     assert np.max(np.abs(errors)) < 1e-9
+
+
+@pytest.mark.parametrize("weak", [0, 1])
+def test_least_drive_of_either_switch(tmp_path, weak):
+    drives = [[0.85] * len(LEVELS), [0.80] * len(LEVELS)]
+    drives[weak][2] = 0.55
+    drives[1 - weak][5] = 0.60
+    path = tmp_path / "res.txt"
+    record(path, LEVELS, drives=drives)
+    columns = read_columns(path, residue.COLUMNS + residue.DRIVE_COLUMNS)
+    least = residue.gate_drives(columns, 0, len(LEVELS), 45e-9)
+    expected = [0.80] * len(LEVELS)
+    expected[2], expected[5] = 0.55, 0.60
+    assert np.allclose(least, expected, atol=1e-9)
+
+
+def test_command_line_reports_least_drive(tmp_path, capsys):
+    drives = [[0.85] * len(LEVELS), [0.80] * len(LEVELS)]
+    drives[0][4] = 0.499
+    path = tmp_path / "res.txt"
+    record(path, LEVELS, drives=drives)
+    assert residue.main([str(path), "--first-clock", "0", "--levels", "7", "--drive"]) == 0
+    out = capsys.readouterr().out
+    assert "flip_drive_min_v = 0.4990" in out
+    assert "error_pct_fs = 0.0000" in out
+
+
+def test_drive_wanted_but_not_recorded_fails(tmp_path, capsys):
+    path = tmp_path / "res.txt"
+    record(path, LEVELS)
+    assert residue.main([str(path), "--first-clock", "0", "--levels", "7", "--drive"]) == 1
+    assert "drive_p" in capsys.readouterr().err
+
+
+def test_drive_record_ending_early_fails(tmp_path):
+    path = tmp_path / "res.txt"
+    record(path, LEVELS, drives=[[0.8] * len(LEVELS), [0.8] * len(LEVELS)])
+    columns = read_columns(path, residue.COLUMNS + residue.DRIVE_COLUMNS)
+    with pytest.raises(RecordError):
+        residue.gate_drives(columns, 0, len(LEVELS), 160e-9)
 
 
 SETTLING_PERIOD = 200e-9
