@@ -141,9 +141,9 @@ BLOCKS    := signoff/blocks.toml
 CROSSINGS := benches/blocks/crossings.toml
 CROSSING_BENCHES := opamp_ac bootswitch_ron mdac_switches comparator_dec \
                     ladder_step bias_wake bias_split_zout phasegen_timing
-CROSSING_CORNERS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs
+CROSSING_CORNERS := ss_cold_typ,ss_hot_typ,ff_hot_low,ff_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_wcs
 
-.PHONY: crossings mismatch_ramp
+.PHONY: crossings mismatch_ramp ramp_crossings
 
 block:
 	signoff sim $(BLOCKS) $(BENCH) --corner $(CORNER) --out $(BUILD)/block/$(BENCH)_$(CORNER)
@@ -160,18 +160,33 @@ crossings:
 # without mismatch and then with seeds 1 and 2. fclk is pinned to 10 MHz so
 # that the 20 MHz row adds no run of its own.
 
-# signoff sim exits non-zero while rows of the ramp bench are pending, so the
-# target checks that every run wrote its codes instead of that status.
+# signoff sim exits non-zero while rows of the ramp bench are pending, so
+# these targets check that every run wrote its codes instead of that status,
+# with ramp_codes (target, run folder), and print the ramp figures.
+define ramp_codes
+@for run in $(2)/*/; do \
+    test -s $$run/codes.txt || { echo "$(1): no codes in $$run, see $(BUILD)/$(1).log"; exit 1; }; \
+done
+@grep -E "^ramp |^row " $(BUILD)/$(1).log
+endef
+
 MISMATCH_RUNS = $(BUILD)/mismatch_ramp/spec/ramp
 
 mismatch_ramp: $(CONVERTER)
 	@echo "mismatch_ramp: three tt ramps, two at a time, about two hours on two cores"
 	-signoff sim $(CONFIG) ramp --corner tt --samples 2 --at fclk=1e7 -j 2 \
 	    --out $(BUILD)/mismatch_ramp > $(BUILD)/mismatch_ramp.log 2>&1
-	@for run in $(MISMATCH_RUNS)/*/; do \
-	    test -s $$run/codes.txt || { echo "mismatch_ramp: no codes in $$run, see $(BUILD)/mismatch_ramp.log"; exit 1; }; \
-	done
-	@grep -E "^ramp |^row " $(BUILD)/mismatch_ramp.log
+	$(call ramp_codes,mismatch_ramp,$(MISMATCH_RUNS))
+
+# ramp_crossings runs the ramp once at each corner of passives against
+# transistors at 10 MHz, the two side by side.
+CROSSING_RUNS = $(BUILD)/ramp_crossings/spec/ramp
+
+ramp_crossings: $(CONVERTER)
+	@echo "ramp_crossings: two ramps side by side, about an hour"
+	-signoff sim benches/ramp_crossings.toml ramp --corner ss_cold_bcs,ff_hot_wcs --at fclk=1e7 -j 2 \
+	    --out $(BUILD)/ramp_crossings > $(BUILD)/ramp_crossings.log 2>&1
+	$(call ramp_codes,ramp_crossings,$(CROSSING_RUNS))
 
 # -----------------------------------------------------------------------------
 # Stage layout

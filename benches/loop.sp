@@ -154,8 +154,8 @@ XSON  OUTP VSSA OUTN VSSA sg13_lv_nmos w=1u l=0.5u
 XSOP  OUTP HI   OUTN VDDA sg13_lv_pmos w=1u l=0.5u
 
 * flip switches, on
-XBFP  VDDA VSSA OUTP BFP  BFP  HI VSSA bootswitch wsw=1.5u wcb=8u
-XBFN  VDDA VSSA OUTN BFN  BFN  HI VSSA bootswitch wsw=1.5u wcb=8u
+XBFP  VDDA VSSA OUTP BFP  BFP  HI VSSA bootswitch wsw=1.5u wcb=13u
+XBFN  VDDA VSSA OUTN BFN  BFN  HI VSSA bootswitch wsw=1.5u wcb=13u
 
 * DAC switches, gates held
 XSPP  BSP  GPP  VREFP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
@@ -200,8 +200,8 @@ XTPP  SUMP HI NVCMI VSSA sg13_lv_nmos w=2u l=0.13u ng=2
 XTPN  SUMN HI NVCMI VSSA sg13_lv_nmos w=2u l=0.13u ng=2
 
 * flip and DAC switches, off, the op-amp outputs at VCM
-XBFP  VDDA VSSA VCM BFP BFP VSSA HI bootswitch wsw=1.5u wcb=8u
-XBFN  VDDA VSSA VCM BFN BFN VSSA HI bootswitch wsw=1.5u wcb=8u
+XBFP  VDDA VSSA VCM BFP BFP VSSA HI bootswitch wsw=1.5u wcb=13u
+XBFN  VDDA VSSA VCM BFN BFN VSSA HI bootswitch wsw=1.5u wcb=13u
 XSPP  BSP  HI   VREFP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XSPN  BSP  VSSA VREFN VSSA sg13_lv_nmos w=6u l=0.13u ng=2
 XSNP  BSN  HI   VREFP VDDA sg13_lv_pmos w=8u l=0.13u ng=2

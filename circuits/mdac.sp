@@ -35,8 +35,12 @@ XSOP   OUTP PHSB OUTN VDDA sg13_lv_pmos w=1u l=0.5u            ; long L for low 
 * -----------------------------------------------------------------------------
 * Flip switches
 * -----------------------------------------------------------------------------
-XBFP   VDDA VSSA OUTP BFP  BFP  PHA  PHAB  bootswitch wsw=1.5u wcb=8u   ; two halves, 3 um in all
-XBFN   VDDA VSSA OUTN BFN  BFN  PHA  PHAB  bootswitch wsw=1.5u wcb=8u   ; two halves, 3 um in all
+* The boosted gate starts each amplification at 0 V, so every fF of wiring
+* on it takes 7 mV to 10 mV of drive at ss and 0 C. 250 fF keeps 0.79 V of
+* drive on the drawn stage with the output at 0.8 V and fast capacitors,
+* which holds the switch within 1.5 kohm.
+XBFP   VDDA VSSA OUTP BFP  BFP  PHA  PHAB  bootswitch wsw=1.5u wcb=13u  ; two halves, 3 um in all
+XBFN   VDDA VSSA OUTN BFN  BFN  PHA  PHAB  bootswitch wsw=1.5u wcb=13u  ; two halves, 3 um in all
 
 * -----------------------------------------------------------------------------
 * DAC decode

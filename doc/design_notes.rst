@@ -594,6 +594,30 @@ and the fix that was applied. Entries are grouped by block.
    and were dropped, and shielding OUTP and OUTN made them symmetric without
    moving the figure, so that was dropped too.
 
+7.6 Flip switches nearly open with fast capacitors
+   At ss, 0 C and 1.08 V with bcs passives the extracted residue read
+   1.34 %FS with levels in rising order and 5.43 %FS with levels that
+   alternate between the ends of the range (-43.4 mV at -0.40 V after 0 V).
+   The flip switch on the output at the high end of its swing had 0.50 V of
+   gate drive there and nearly opened, against 0.80 V on the schematic at
+   ss_cold. Its boosted gate starts each amplification at 0 V, so wiring on
+   it takes drive from the bootstrap capacitor, and that capacitor shrinks by
+   10% at bcs while the wiring does not. The N-side gate carried 22 fF of
+   extracted wiring, because both flip switches shared a row of 130 um and
+   the gate track spanned six devices set apart. Each flip switch now has a
+   row of its own with the devices on its gate side by side and its
+   capacitor in the row above, which cut the gate wiring to 14 fF and
+   raised the drive at ss_hot from 0.575 V to 0.629 V. The capacitor then
+   grew from 96 fF to 250 fF (13 um). At 12 um the least drive read 0.777 V
+   at ss_cold_bcs, and at 13 um 0.813 V, which holds the in-loop budget of
+   1.5 kohm. The larger capacitor draws more charge from the op-amp output as
+   the switch turns on, and the loop settles more slowly in the first 30 ns.
+   The rising-order residue is then worst at the first middle-state level,
+   -0.05 V (0.228 %FS at ss_cold_bcs, 0.190 %FS at ss_hot), and the
+   discharge cascode's stress at ss_cold rose from 1.240 V to 1.321 V.
+   The figures come from signoff sim of the stage benches at six corners
+   and signoff run of the stage configuration, both on 2026-12-24.
+
 8. Benches and measures
 -----------------------
 

@@ -268,6 +268,8 @@ that covers it, or the reason it is left to the circuit work that follows.
      - major
      - Left to the bootstrap redesign that follows the model.
      - bootswitch_stress in signoff/blocks.toml covers the input switch only.
+       The flip switch's sizes were run once (Block verification, section
+       4.2).
    * - E5
      - The drawn comparators carry a systematic threshold shift that no bench
        measured.
@@ -322,3 +324,15 @@ that covers it, or the reason it is left to the circuit work that follows.
      - Left to the op-amp redesign. The model takes each stage's settling time
        constant from the extracted stage.
      - the model bench at 20 MS/s (sndr_20m, a stretch row); ramp_error_20m.
+   * - E12
+     - At ss, 0 C and fast capacitors the drawn flip switches had 0.50 V of
+       gate drive, and the residue erred by 5.4 %FS.
+     - critical
+     - Shorter gate wiring and a 250 fF bootstrap capacitor.
+     - signoff/stage.toml at six corners.
+   * - E13
+     - A power-up with PD low can leave the wake-up count running, so PDS
+       never clears the logic and VALID is undefined.
+     - major
+     - PD is held high while VDDA rises, as the README states.
+     - none; a condition of use.

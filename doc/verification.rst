@@ -360,6 +360,17 @@ the same runs; the cause was not isolated.
 The ladder's wake-up is 148 ns at ss_cold against its 150 ns, so the larger
 decoupling leaves 2 ns of margin there.
 
+2.4 In-loop switches after the flip bootstrap change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flip switches' bootstrap capacitor then grew from 96 fF to 250 fF
+(design notes, section 7.6). ``signoff sim signoff/blocks.toml
+mdac_switches --corner tt,ss_cold,ss_hot,ff_hot`` on 2026-12-24 read
+mdac_loop_switches at 625, 964, 755 and 486 ohm, set by the reference
+switches, and the flip switch at 0.8 V at 333, 584, 600 and 383 ohm, where it
+had read up to 1285 ohm. The other rows were not run again for this change
+outside CI.
+
 3. Mismatch
 -----------
 
@@ -586,12 +597,13 @@ stays on the pending list.
 4. Corner crossings
 -------------------
 
-Each leaf block's shortest bench was run once at six corners that the
+Each leaf block's shortest bench was run once at seven corners that the
 specification's ranges allow and the sign-off corners do not hold. The first
 four cross process with supply and temperature at typical passives, and the
-last two set the passives against the transistors. They are defined in
-``benches/blocks/crossings.toml``, which includes the block configuration,
-and run outside CI by ``make crossings``. The corners are listed below.
+last three set the passives against the transistors. They are defined in
+``benches/blocks/crossings.toml``, which includes the block configuration
+and ``benches/crossing_corners.toml``, and run outside CI by
+``make crossings``. The corners are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -622,6 +634,11 @@ and run outside CI by ``make crossings``. The corners are listed below.
      - 1.32 V
      - 0 C
      - typical
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - 0 C
+     - bcs
    * - ss_hot_bcs
      - ss
      - 1.08 V
@@ -633,10 +650,12 @@ and run outside CI by ``make crossings``. The corners are listed below.
      - 100 C
      - wcs
 
-The next table gives every figure that has a limit, from one run of
-``make crossings`` on 2026-12-22, which took 7.7 CPU minutes. The limits are the plan's budgets, which
-the rows of section 2 hold at the four sign-off corners. A figure in bold
-misses its limit.
+The next table gives every figure that has a limit at six of them, from one
+run of ``make crossings`` on 2026-12-22, which took 7.7 CPU minutes. It
+predates the corner ss_cold_bcs (section 4.1) and the flip switches' larger
+bootstrap capacitor, so its in-loop figures were read with 96 fF. The limits
+are the plan's budgets, which the rows of section 2 hold at the four
+sign-off corners. A figure in bold misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -829,6 +848,126 @@ of ``bias_split`` misses the plan's 10 Mohm at every crossing and at the
 sign-off corners too (6.03, 6.48, 5.13 and 3.83 Mohm at tt, ss_cold, ss_hot
 and ff_hot, from ``signoff sim signoff/blocks.toml bias_split_zout --corner
 tt,ss_cold,ss_hot,ff_hot``).
+
+4.1 Slow transistors with fast capacitors at 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corner ss_cold_bcs was added after the drawn stage's flip switches
+nearly opened there (design notes, section 7.6). The table gives its figures
+from one run of ``signoff sim benches/blocks/crossings.toml`` with the eight
+benches of ``make crossings``, ``--corner ss_cold_bcs --samples 0``, on
+2026-12-24 with the 250 fF flip bootstrap, which took 1.8 CPU minutes. A
+figure in bold misses its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Bench, figure
+     - Limit
+     - ss_cold_bcs
+   * - opamp_ac, A0 at swing
+     - >= 58 dB
+     - 66.1
+   * - opamp_ac, beta x GBW
+     - >= 53 MHz
+     - 83.0
+   * - opamp_ac, phase margin
+     - >= 65 deg
+     - 85.9
+   * - opamp_ac, common-mode margin
+     - >= 65 deg
+     - 78.1
+   * - opamp_ac, current
+     - <= 80 uA
+     - 79.4
+   * - bootswitch_ron, ron
+     - <= 400 ohm
+     - **451.5**
+   * - bootswitch_ron, stress margin
+     - >= 0 mV
+     - **-60**
+   * - mdac_switches, in-loop ron
+     - <= 1500 ohm
+     - 964
+   * - comparator_dec, decision at 10 mV
+     - <= 3 ns
+     - 1.54
+   * - ladder_step, time constant
+     - <= 30 ns
+     - 15.6
+   * - ladder_step, wake to 1 mV
+     - <= 150 ns
+     - 101.5
+   * - ladder_step, kick at next comparison
+     - <= 1 mV
+     - 0.41
+   * - bias_wake, bias within 1 %
+     - <= 150 ns
+     - 88.2
+   * - bias_split_zout, output resistance
+     - >= 10 Mohm
+     - **5.49**
+   * - phasegen_timing, PH1 to PH2 gap
+     - 0.5 to 3 ns
+     - 1.61
+   * - phasegen_timing, PH2 to PH1 gap
+     - 0.5 to 3 ns
+     - 1.60
+   * - phasegen_timing, PH1E lead
+     - >= 0.3 ns
+     - 0.71
+   * - phasegen_timing, PH2E lead
+     - >= 0.3 ns
+     - 0.63
+   * - phasegen_timing, PDS release a
+     - 150 to 300 ns
+     - 151.9
+   * - phasegen_timing, PDS release b
+     - 150 to 300 ns
+     - 249.9
+   * - phasegen_timing, phases in sleep
+     - <= 100 mV
+     - 0.002
+
+The input switch reads 451.5 ohm, its worst at any corner, with 0.813 V of
+boost. The in-loop figure is now set by the N-side reference switch
+(964 ohm, as at ss_cold), and the flip switch reads 641 ohm at 0.8 V.
+
+4.2 Bootstrap stress of the flip switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stress row of ``bootswitch_ron`` holds the input switch's sizes. The
+flip switch's sizes were run in the same bench with ``--at stress_wsw=1.5u
+--at stress_wcb=13u`` (and ``8u`` for the capacitor it replaced) at the four
+sign-off corners, on 2026-12-24. The table gives the largest voltage across
+two terminals of any of its devices, and the device, against VDDA + 0.1 V
+(1.30, 1.18, 1.18 and 1.42 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - 96 fF (8 um)
+     - 250 fF (13 um)
+   * - tt
+     - 1.342 V, XMTG
+     - 1.342 V, XMTG
+   * - ss_cold
+     - 1.240 V, XMTG
+     - 1.321 V, XMDC
+   * - ss_hot
+     - 1.225 V, XMTG
+     - 1.295 V, XMDC
+   * - ff_hot
+     - 1.432 V, XMTG
+     - 1.433 V, XMCT and XMTG
+
+The larger boost raises the discharge cascode's drain-to-source voltage at
+the slow corners by 55 mV to 81 mV. Every figure stays below the 1.5 V that
+sg13_lv devices take, and none meets the plan's budget, as for the input
+switch.
 
 5. Not run
 ----------

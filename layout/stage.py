@@ -143,8 +143,8 @@ BLOCKS = {
         ("XTPN",   "nmos", "SUMN PHSE VCMI VSSA",    2.0,  0.13, 2),
         ("XSON",   "nmos", "OUTP PHS OUTN VSSA",     1.0,  0.5,  1),
         ("XSOP",   "pmos", "OUTP PHSB OUTN VDDA",    1.0,  0.5,  1),
-        ("XBFP",   "bootswitch", "VDDA VSSA OUTP BFP BFP PHA PHAB",      {"wsw": 1.5, "wcb": 8.0}),
-        ("XBFN",   "bootswitch", "VDDA VSSA OUTN BFN BFN PHA PHAB",      {"wsw": 1.5, "wcb": 8.0}),
+        ("XBFP",   "bootswitch", "VDDA VSSA OUTP BFP BFP PHA PHAB",      {"wsw": 1.5, "wcb": 13.0}),
+        ("XBFN",   "bootswitch", "VDDA VSSA OUTN BFN BFN PHA PHAB",      {"wsw": 1.5, "wcb": 13.0}),
         ("XIDHN",  "nmos", "DHB DH VSSA VSSA",       0.74, 0.13, 1),
         ("XIDHP",  "pmos", "DHB DH VDDA VDDA",       1.12, 0.25, 1),
         ("XIDLN",  "nmos", "DLB DL VSSA VSSA",       0.74, 0.13, 1),
@@ -436,13 +436,22 @@ PLACEMENT = [                                   # first match wins
     ("summing",         ["Xmdac/XTP?", "Xamp/XCORE/XIP", "Xamp/XCORE/XIN", "Xamp/XCORE/XM?.*"]),
     ("op-amp",          ["Xamp/XCORE/*"]),
     ("cmfb",            ["Xamp/XCMFB/*", "Xmdac/XSO?"]),
-    ("flip",            ["Xmdac/XBFP/*", "Xmdac/XBFN/*"]),
+    ("flip p",          ["Xmdac/XBFP/*"]),
+    ("flip n",          ["Xmdac/XBFN/*"]),
     ("input",           ["Xmdac/XBIP/*", "Xmdac/XBIN/*"]),
     ("dac",             ["Xmdac/*"]),
     ("comparator high", ["Xcmph/*"]),
     ("comparator low",  ["Xcmpl/*"]),
     ("bias",            ["Xbias/*"]),
 ]
+# Each flip switch has a row of its own, its bootstrap capacitor in the row
+# above. Its boosted gate G starts each amplification at 0 V, so wiring on G
+# costs gate drive. The devices on G sit together, after the top-plate
+# devices, so that the G track is short and the top plate rises straight to
+# the capacitor.
+ORDER = {group: ["XMCT", "XMTG", "XSA", "XSB", "XMBI", "XMDC", "XMDN", "XMX2", "XMX1", "XMX1S", "XMBS",
+                 "XMCB", "XCB"] for group in ("flip p", "flip n")}
+
 SHIELD        = "VSSA"
 SUMMING       = {"SUMP", "SUMN"}
 PAIRS         = [("INP", "INN"), ("TAPH", "TAPL")] + [
@@ -476,6 +485,8 @@ def plan_rows(devices):
     rows = []
     for name, _ in PLACEMENT:
         members = groups[name]
+        if name in ORDER:
+            members.sort(key=lambda device: ORDER[name].index(device.path.rsplit("/", 1)[1]))
         if name == "array":
             rows.append(members)
             continue

@@ -38,10 +38,13 @@ X8     vdda 0 in8 outa8 outb8 on onb bootswitch
 * Stress at 0.8 V input
 * -----------------------------------------------------------------------------
 * Outputs relax toward 0.4 V and 1.0 V while off, the extremes a sampling
-* capacitor bottom plate meets in amplification.
+* capacitor bottom plate meets in amplification. The sizes are the input
+* switch's; the flip switch's are set with stress_wsw and stress_wcb.
+.param stress_wsw = 6u
+.param stress_wcb = 11u
 Vs     srcs 0    0.8
 Rs     srcs ins  50
-Xstr   vdda 0 ins outas outbs on onb bootswitch
+Xstr   vdda 0 ins outas outbs on onb bootswitch wsw={stress_wsw} wcb={stress_wcb}
 Cla    outas 0   150f
 Rla    outas rla 20k
 Vla    rla  0    0.4

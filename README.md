@@ -6,6 +6,10 @@ between bursts with PD high, and returns to valid codes after PD falls. It runs
 from one 1.2 V analog rail on sg13_lv devices, with a differential full scale
 of +-0.4 V around a 0.6 V common mode.
 
+PD must be held high while VDDA rises. A power-up with PD low can leave the
+wake-up count in its run state, so that PDS never clears the logic and VALID
+stays undefined.
+
 Six identical 1.5-bit stages (flip-around MDAC, two comparators at +-Vr/4,
 three-level DAC) are followed by a 2-bit flash behind the sampling network of
 a seventh stage. The redundancy and add-only correction follow section III of
@@ -88,6 +92,12 @@ the flash's outer thresholds) and the stretch rows, and these stand in
 | setup_slack_fast | Setup slack, fast corner (ns) | at least 0 | 12.37 |  |  |  | configured |
 | hold_slack_fast | Hold slack, fast corner (ns) | at least 0 | 0.1094 |  |  |  | configured |
 
+The converter's residue bench (`benches/residue.sp`) steps its levels once
+in rising order, from -0.40 V to +0.40 V, with the stage driven by the
+converter's own phase generator, bias_split and ladder. Levels that
+alternate between the ends of the range read higher, as the drawn stage's
+residue rows of section 1.2 show.
+
 The model's noise is not in these figures. Its block simulations have no
 .noise analysis yet, so SNDR holds quantisation, gain, level, threshold and
 settling errors only, and the row stands in `signoff/pending`.
@@ -95,22 +105,38 @@ settling errors only, and the row stands in `signoff/pending`.
 ### 1.2 Drawn stage
 
 `signoff run signoff/stage.toml` signed the drawn stage off (SIGNOFF PASS).
-The table gives its figures. The residue row runs `benches/stage_residue.sp`,
-in which the extracted stage, loaded by a second extracted stage, is the only
-cell, and the bench drives its phases, references, taps and bias through real
-source impedances. The threshold row runs `benches/stage_threshold.sp`, which
-searches both comparators of the extracted stage on the ladder to a 2 mV
-bracket.
+Its rows hold at the four sign-off corners and at the two corners of
+passives against transistors in `benches/crossing_corners.toml`: ss_cold_bcs
+(ss, 1.08 V, 0 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 100 C, wcs
+passives). In the residue benches the extracted stage, loaded by a second
+extracted stage, is the only cell, and the bench drives its phases,
+references, taps and bias through real source impedances. The residue row
+(`benches/stage_residue.sp`) steps its 13 levels once in rising order, so
+each level follows its neighbour. Levels that alternate between the ends of
+the range read higher, and `benches/stage_residue_ends.sp` holds eight such
+levels to the same limit. It also reads the least gate drive of the two flip
+switches, whose 0.79 V keeps them within 1.5 kohm at ss and 0 C. The
+threshold row runs `benches/stage_threshold.sp`, which searches both
+comparators of the extracted stage on the ladder to a 2 mV bracket.
+
+The first table gives the checks of the layout.
 
 | Check | Figure |
 |---|---|
 | DRC, kit's KLayout deck | no violation |
 | LVS, Magic and Netgen | 266 devices and 24 ports match |
-| area | 50,082 um2 |
-| extracted wiring | 3,630 fF, capacitance only |
-| residue at 45 ns, extracted, limit 0.3 %FS | 0.0623 (tt), 0.0775 (ss_cold), 0.1655 (ss_hot), 0.1592 (ff_hot) |
-| threshold error against +-Vr/4, extracted, limit 35 mV | 21.0 (tt), 19.0 (ss_cold), 22.9 (ss_hot), 25.0 (ff_hot) |
+| area | 53,137 um2 |
+| extracted wiring | 3,608 fF, capacitance only |
 | planted layout fault (a Cf unit on the Cs plate) | caught by LVS |
+
+The rows of the extracted stage read as below at each corner.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| residue error at 45 ns, levels in rising order (%FS) | at most 0.3 | 0.0677 | 0.1158 | 0.1896 | 0.1285 | 0.2284 | 0.1058 |
+| residue error at 45 ns, levels alternating between the range ends (%FS) | at most 0.3 | 0.1134 | 0.1130 | 0.2820 | 0.2218 | 0.1367 | 0.1671 |
+| least gate drive of the flip switches (V) | at least 0.79 | 0.939 | 0.852 | 0.857 | 1.017 | 0.813 | 1.060 |
+| threshold error against +-Vr/4 (mV) | at most 35 | 21.0 | 19.0 | 22.9 | 25.0 | 19.0 | 25.0 |
 
 ### 1.3 Blocks
 
@@ -206,7 +232,10 @@ pmos, cmim, rppd), made one at a time through KLayout, and wires them with
 explicit paths. Each of Cs and Cf is four 25 um2 units in a common-centroid
 pattern (ABBA, CDDC, DCCD, BAAB) inside a ring of 20 dummies. The op-amp input
 pair is interleaved finger by finger and each comparator pair is
-interdigitated. The GDS is built by `make layout` and never committed.
+interdigitated. Each flip switch has a row of its own, with the devices on
+its boosted gate side by side and its bootstrap capacitor in the row above,
+to keep wiring off that gate. The GDS is built by `make layout` and never
+committed.
 
 ![stage layout](doc/stage_layout.png)
 
@@ -240,6 +269,10 @@ samples of a sine of 65533 cycles at +1 dBFS, with the arcsine correction.
 
 ## 3. Use
 
+In a system, PD must be held high while VDDA rises. A power-up with PD low
+can leave the wake-up count in its run state, so that PDS never clears the
+logic and VALID stays undefined.
+
 The commands below do the whole set-up on a fresh machine of the project's
 kind. A whole-converter ramp costs about an hour of CPU, so the
 commands that run one say so before they start.
@@ -253,6 +286,7 @@ commands that run one say so before they start.
 | `make speed` | benchmark: a 28-cycle slice of the ramp deck at tt, printing CPU seconds a clock cycle, timepoints, iterations and the share of device load |
 | `make speed_check` | a 20-sample slice at tt and ss_hot with the deck's settings and at reltol 1e-4, comparing every stage's residue |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make ramp_crossings` | the 10 MHz ramp at the two corners of passives against transistors (`benches/crossing_corners.toml`), two runs side by side, about an hour |
 | `make mismatch_ramp` | the tt ramp without mismatch and with two fixed mismatch seeds, three ramps of about an hour of CPU each, about two hours on two cores, printing each run's figures |
 | `make layout` | builds `build/gds/stage.gds` and the layout pictures |
 | `make model CORNER=ss_hot SEED=1` | the model's block simulations and one model run for each mismatch seed from 1 to SEED (seeds 1 and 2 for SEED=1, no mismatch for SEED=0), about 4 CPU minutes each, printing the figures and every parameter of seed SEED |
@@ -281,7 +315,7 @@ signed off. `SIGNOFF OPEN` means every failure is on the pending list,
 | `rtl/` | `adc_logic.sv`, alignment and add-only correction |
 | `model/` | the real-number model `adc_model.sv`, its parameter reader and the record testbench |
 | `flow/` | the stock-flow script, its configuration and constraints for adc_logic |
-| `benches/` | converter benches (ramp, wake, pd, residue, stage_residue, loop, startup), the model's block simulations (`model_blocks.sp`), `blocks/` for block benches and `logic/` for the logic and reset benches |
+| `benches/` | converter benches (ramp, wake, pd, residue, loop, startup), the drawn stage's benches (stage_residue, stage_residue_ends, stage_threshold), the model's block simulations (`model_blocks.sp`), the corners of passives against transistors and the converter's configuration there, `blocks/` for block benches and `logic/` for the logic and reset benches |
 | `measure/` | Python measurement code read by the benches' post scripts |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes, verification, layout pictures |
