@@ -44,9 +44,10 @@ $(LOGIC): rtl/adc_logic.sv
 
 # signoff/adc.toml carries the stage's layout key, so every converter bench
 # needs the GDS. Its benches simulate the stage's extraction with the fingers
-# of each transistor joined into one device with m (layout/reduce.py).
+# of each transistor joined into one device with m (layout/reduce.py). The
+# ramp bench runs the model after the transistors, so the model is built too.
 REDUCED   := $(BUILD)/reduced/stage.spice
-CONVERTER := $(SETUP) $(LOGIC) layout reduced
+CONVERTER := $(SETUP) $(LOGIC) layout reduced model_build
 
 reduced: layout
 	signoff extract signoff/stage.toml stage > $(BUILD)/extract.log 2>&1 || { cat $(BUILD)/extract.log; exit 1; }
@@ -282,7 +283,7 @@ MODEL_SAMPLES = $(if $(filter 0,$(SEED)),0,$(if $(filter 1,$(SEED)),2,$(SEED)))
 
 .PHONY: model model_check flow
 
-model: $(CONVERTER) model_build
+model: $(CONVERTER)
 	@echo "model: block simulations and a model run at $(CORNER) for $(MODEL_SAMPLES) samples, about 4 CPU minutes each"
 	-signoff sim $(CONFIG) model --corner $(CORNER) --samples $(MODEL_SAMPLES) -j $(if $(filter 0,$(MODEL_SAMPLES)),1,$(MODEL_SAMPLES)) \
 	    --out $(MODEL_RUNS) > $(BUILD)/model_run.log 2>&1
@@ -290,7 +291,7 @@ model: $(CONVERTER) model_build
 	test -n "$$run" || { echo "model: no run of seed $(SEED), see $(BUILD)/model_run.log"; exit 1; }; \
 	cat $$run; grep -E "^row " $(BUILD)/model_run.log || true
 
-model_check: $(CONVERTER) model_build
+model_check: $(CONVERTER)
 	-signoff sim $(CONFIG) model --corner tt --samples 0 --out $(BUILD)/model_check > $(BUILD)/model_check.log 2>&1
 	@log=$(BUILD)/model_check/spec/model/tt/command.log; \
 	codes=$$(sed -n 's/^missing_codes = //p' $$log 2>/dev/null); \

@@ -782,3 +782,20 @@ and the fix that was applied. Entries are grouped by block.
    second. At ss_hot with seed 1 the second run finished in 421 CPU seconds
    after 206 s of the first, so that sample costs about 10.5 CPU minutes
    at each clock rate.
+
+9.12 Settling fit at the edge of its range after the flip bootstrap change
+   With the 250 fF flip bootstrap (section 7.6) the block deck's settling
+   fit ran to the edge of its range (tau 0.24 ns) at ss_cold at every seed
+   and at ss_hot at two of four (signoff sim of the model bench at 10 MS/s,
+   16 runs on 2026-12-24). After the DAC switches, the residue of some
+   amplifications first swings up to 0.25 V the wrong way and then comes
+   down onto its final value, so between 12 ns and 30 ns it approaches from
+   the far side, which the model's shape, rising from zero, cannot follow.
+   The tails still decay as one exponential, about 5 ns at ss_cold. The fit
+   now takes tau from the tails alone, with an amplitude of its own for each
+   amplification, and then sets t_slew so that the model's tail amplitudes
+   match the measured ones in least squares. Where the tails come from the
+   far side on the whole, t_slew stands at -10 ns and the stage reads as
+   settled at 20 MS/s. On the logs of those 16 runs every stage then fits,
+   with tau from 3.6 ns to 7.4 ns, and the model read SNDR of 47.7 dB to
+   49.0 dB at 10 MS/s.

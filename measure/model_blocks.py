@@ -25,10 +25,12 @@ FLASH_STEPS = 12
 
 # Residue reading instants after the start of amplification, in ns. The
 # gains and levels are read at T_READ, and the settling fit uses FIT_TIMES,
-# where every step decays as one exponential.
+# where every step decays as one exponential, though some come down from an
+# overshoot. T_SLEW_MIN stands for a stage whose tails read as settled.
 READ_TIMES = (4, 6, 8, 10, 12, 15, 18, 22, 26, 30, 45)
 T_READ = 45
 FIT_TIMES = (12, 15, 18, 22, 26, 30)
+T_SLEW_MIN = -10.0
 
 # Decisions of each threshold search, as (first, last) step
 SEARCH_LOW = (0, 3)
@@ -185,33 +187,45 @@ def gains_and_levels(figures, stage):
 
 
 def settling_fit(figures, stage):
-    """t_slew and tau of r(t) = r_read f(t) / f(t_read), f(t) = 1 - exp(-(t -
-    t_slew) / tau), fitted in volts over every amplification of a stage."""
+    """t_slew and tau of the model's r(t) = r_read f(t) / f(t_read), f(t) =
+    1 - exp(-(t - t_slew) / tau), from every amplification of a stage.
+
+    tau comes from the tails alone, r(t) = r_read + b (exp(-t_read / tau) -
+    exp(-t / tau)) with an amplitude b of its own for each amplification, so
+    a tail that comes down from an overshoot fits as well as one that rises
+    from zero. t_slew then gives the model the tails' amplitudes, b = r_read
+    exp(t_slew / tau) / f(t_read), in least squares over the amplifications.
+    Tails that come from the far side on the whole read as settled, with
+    t_slew at T_SLEW_MIN."""
     times = np.array(FIT_TIMES, dtype=float)
     measured = np.array([[figures[f"r_{stage}_{j}_{t}"] for t in FIT_TIMES] for j in range(SAMPLES)])
     final = np.array([figures[f"r_{stage}_{j}_{T_READ}"] for j in range(SAMPLES)])
+    tails = measured - final[:, None]
 
-    def cost(slew, tau):
-        slew = np.asarray(slew)[..., None, None]
-        tau = np.asarray(tau)[..., None, None]
-        shape = (1 - np.exp(-(times - slew) / tau)) / (1 - np.exp(-(T_READ - slew) / tau))
-        return np.sum((measured - final[:, None] * shape) ** 2, axis=(-2, -1))
+    def cost(tau):
+        tau = np.asarray(tau, dtype=float)[..., None]
+        basis = np.exp(-T_READ / tau) - np.exp(-times / tau)
+        amplitudes = tails @ basis.T / np.sum(basis ** 2, axis=-1)
+        left = tails[None, :, :] - amplitudes.T[..., None] * basis[:, None, :]
+        return np.sum(left ** 2, axis=(-2, -1)), amplitudes.T
 
-    slews = np.arange(-10.0, min(FIT_TIMES) - 0.5, 0.1)
     taus = np.exp(np.linspace(np.log(0.3), np.log(40.0), 400))
-    grid = cost(slews[:, None], taus[None, :])
-    i, k = np.unravel_index(np.argmin(grid), grid.shape)
-    best_slew, best_tau = slews[i], taus[k]
-    for span in (0.2, 0.02):
-        slews = best_slew + np.linspace(-span, span, 41)
+    best_tau = taus[int(np.argmin(cost(taus)[0]))]
+    for span in (0.02, 0.002):
         taus = best_tau * np.exp(np.linspace(-span, span, 41))
-        grid = cost(slews[:, None], taus[None, :])
-        i, k = np.unravel_index(np.argmin(grid), grid.shape)
-        best_slew, best_tau = slews[i], taus[k]
+        best_tau = taus[int(np.argmin(cost(taus)[0]))]
     if best_tau >= 39.0 or best_tau <= 0.31:
         raise BlocksError(f"stage {stage}: settling fit ran to the edge of its range (tau {best_tau:.3g} ns)")
-    rms = math.sqrt(float(cost(best_slew, best_tau)) / measured.size)
-    return best_slew * 1e-9, best_tau * 1e-9, rms
+
+    amplitudes = cost([best_tau])[1][0]
+    ratio = float(amplitudes @ final / (final @ final))
+    start = ratio / (1 + math.exp(-T_READ / best_tau) * ratio)
+    slew = best_tau * math.log(start) if start > 0 else -math.inf
+    slew = max(slew, T_SLEW_MIN)
+    if slew >= min(FIT_TIMES):
+        raise BlocksError(f"stage {stage}: settling starts {slew:.3g} ns into amplification, "
+                          "after the first reading of the fit")
+    return slew * 1e-9, best_tau * 1e-9
 
 
 def threshold(inputs, decisions, half, what):
@@ -254,7 +268,7 @@ def parameters(figures):
     for stage in range(1, STAGES + 1):
         values = gains_and_levels(figures, stage)
         values["t_read"] = T_READ * 1e-9
-        values["t_slew"], values["tau"], _ = settling_fit(figures, stage)
+        values["t_slew"], values["tau"] = settling_fit(figures, stage)
         values.update(stage_thresholds(figures, stage))
         # The deck has no .noise or .ac analysis yet, so the model runs
         # without noise and tracking error. The pending list says so.

@@ -127,6 +127,44 @@ def test_settling_fit_finds_its_time_constant():
         assert params[f"stage{s}.t_read"] == pytest.approx(45e-9)
 
 
+def overshoot(values, stage, sample, amplitude, tau=TAU):
+    """Replace one amplification of a stage by a tail that comes down from
+    the far side of its final value, as the middle DAC state's late start
+    gives."""
+    final = values[f"r_{stage}_{sample}_45"]
+    for t in model_blocks.READ_TIMES:
+        values[f"r_{stage}_{sample}_{t}"] = final + amplitude * (math.exp(-45e-9 / tau) - math.exp(-t * 1e-9 / tau))
+
+
+def test_tail_from_an_overshoot_still_gives_its_time_constant():
+    values = figures()
+    for s in range(1, 7):
+        overshoot(values, s, 2, -1.5)
+    params = parameters(values)
+    for s in range(1, 7):
+        assert params[f"stage{s}.tau"] == pytest.approx(TAU, rel=0.01)
+        assert params[f"stage{s}.t_slew"] < T_SLEW
+
+
+def test_tails_from_the_far_side_read_as_settled():
+    values = figures()
+    for j in range(len(INPUTS)):
+        overshoot(values, 3, j, -20.0 * values[f"r_3_{j}_45"])
+    assert model_blocks.settling_fit(values, 3)[0] == pytest.approx(model_blocks.T_SLEW_MIN * 1e-9)
+    assert model_blocks.settling_fit(values, 3)[1] == pytest.approx(TAU, rel=0.01)
+
+
+def test_settling_that_starts_after_the_fit_is_refused():
+    values = figures()
+    late = 14e-9
+    for j in range(len(INPUTS)):
+        final = values[f"r_4_{j}_45"]
+        for t in model_blocks.READ_TIMES:
+            values[f"r_4_{j}_{t}"] = final * (1 - math.exp(-(t * 1e-9 - late) / TAU)) / (1 - math.exp(-(45e-9 - late) / TAU))
+    with pytest.raises(BlocksError, match="stage 4: settling starts"):
+        parameters(values)
+
+
 def test_thresholds_lie_in_their_final_bracket():
     params = parameters(figures())
     for s in range(1, 7):

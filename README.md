@@ -190,6 +190,19 @@ top.
 | blocks | 72 | 32 |
 | stage | 8 | 21 |
 
+### 1.5 Converter at the crossings
+
+`make ramp_crossings` ran the 10 MHz ramp once, outside CI, at ss_cold_bcs
+and ff_hot_wcs on the circuits and layout of commit feb5295, with the
+extracted stage. Every code lay within 1 LSB of the ideal quantiser at both
+corners (limit 1.5 LSB), and from -0.40 V to -0.34 V at ss_cold_bcs, where
+the flip switch had nearly opened before, within 1 LSB too. The ramps took
+41.5 and 41.7 CPU minutes, and analog power read 0.808 and 1.105 mW. Their
+model runs gave no figure (the settling fit of section 2.2 before its
+change, and a model binary that the target did not build). The model run
+afterwards on the same block simulations, with the fit of section 2.2,
+agreed with the transistor codes within 1 LSB at both corners.
+
 ## 2. Blocks
 
 The macro is built from the leaf blocks below, each a hand-written SPICE
@@ -257,8 +270,8 @@ second flash for the threshold search, the ladder on the 50 ohm reference
 sources, and the phase generator for the amplification window. One gain
 and the level of each DAC state come from a least-squares line through four
 inputs (two at D = -1, one each at D = 0 and D = +1) read 45 ns into
-amplification, the settling time constant from earlier reads of the same
-amplifications, and every comparator's threshold from a successive search on
+amplification, the settling time constant from the tails of the same
+amplifications between 12 and 30 ns (design notes, section 9.12), and every comparator's threshold from a successive search on
 the extraction (16 mV bracket for a stage, 32 to 40 mV for the flash). A run
 of the block deck that stops with 'timestep too small' runs again at
 reltol 1e-4 (design notes, section 9.11). The block simulations have no .noise or .ac analysis yet, so
