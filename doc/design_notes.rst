@@ -614,7 +614,8 @@ and the fix that was applied. Entries are grouped by block.
    the switch turns on, and the loop settles more slowly in the first 30 ns.
    The rising-order residue is then worst at the first middle-state level,
    -0.05 V (0.228 %FS at ss_cold_bcs, 0.190 %FS at ss_hot), and the
-   discharge cascode's stress at ss_cold rose from 1.240 V to 1.321 V.
+   discharge cascode's largest terminal voltage at ss_cold rose from
+   1.140 V to 1.321 V, above the 1.240 V of the worst device before.
    The figures come from signoff sim of the stage benches at six corners
    and signoff run of the stage configuration, both on 2026-12-24.
 

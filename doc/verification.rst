@@ -964,8 +964,9 @@ two terminals of any of its devices, and the device, against VDDA + 0.1 V
      - 1.432 V, XMTG
      - 1.433 V, XMCT and XMTG
 
-The larger boost raises the discharge cascode's drain-to-source voltage at
-the slow corners by 55 mV to 81 mV. Every figure stays below the 1.5 V that
+The larger boost raises the discharge cascode XMDC at the slow corners from
+1.140 V and 1.123 V to 1.321 V and 1.295 V, so it becomes the worst device
+there. Every figure stays below the 1.5 V that
 sg13_lv devices take, and none meets the plan's budget, as for the input
 switch.
 

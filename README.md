@@ -31,26 +31,19 @@ VREFP/N  -> [ladder] -> taps 0.50 V to 0.70 V -> comparators
 
 ## 1. Results
 
-Every figure in this section comes from one run of `.ci/run` (which runs
-`make test`) in a clean clone of commit 67e5b8f with an empty HOME, on
-2026-12-23, on a machine of 8 cores that it had to itself. It ran
-`signoff run` on the three configurations of `signoff/`. The converter
-benches of `signoff/adc.toml` simulate the extracted stage, with the fingers
-of each transistor joined (`layout/reduce.py`), and the schematics of the
-other blocks with estimated wire loads, at each corner and without mismatch.
-In the ramp and wake benches the logic runs on the recorded decisions after
-the transistor run (section 2). The model rows come from the model (section
-2.2) on block simulations of the extracted stages at each corner and at the
-four fixed mismatch seeds.
-
-That run ended with `SIGNOFF FAIL` for `signoff/adc.toml` on one item only:
-the command of the planted circuit fault printed its catch text,
-'missing_codes', on the clean copy too, since `make model_check` printed the
-figure's name in both cases. Commit be5af52 makes it print 'codes missing'
-only when a code is missing. `signoff run --only faults` reruns every row on
-the clean copy, which takes as long as CI, so the fault's command was run
-instead, in a clean clone of that commit and in a copy with the patch
-applied (section 1.4). The whole of `.ci/run` has not been run again on it.
+Every figure in sections 1.1 to 1.4 comes from one run of `.ci/run` (which
+runs `make test`) in a clean clone of commit ca2673c with an empty HOME, on
+2026-12-24, on a machine of 8 cores that it had to itself. It ran
+`signoff run` on the three configurations of `signoff/`, and exited 0. The
+converter benches of `signoff/adc.toml` simulate the extracted stage, with
+the fingers of each transistor joined (`layout/reduce.py`), and the
+schematics of the other blocks with estimated wire loads, at each corner and
+without mismatch. In the ramp and wake benches the logic runs on the
+recorded decisions after the transistor run (section 2). The model rows come
+from the model (section 2.2) on block simulations of the extracted stages at
+each corner and at the four fixed mismatch seeds. `signoff/adc.toml` ended
+SIGNOFF OPEN with DNL its only failing row, and both of its planted faults
+were caught.
 
 ### 1.1 Converter rows
 
@@ -60,29 +53,30 @@ every corner it holds, the worst of the four seeds for a model row. signoff
 names the source schematic because the blocks beside the stage are
 schematics; the stage inside every converter bench and every block
 simulation of the model is its extraction. Every row met its limit at every
-corner except DNL (0.58 to 0.79 LSB at the worst seed of each corner, from
+corner except DNL (0.53 to 0.66 LSB at the worst seed of each corner, from
 the flash's outer thresholds) and the stretch rows, and these stand in
-`signoff/pending`.
+`signoff/pending`. The 20 MS/s rows read worse than with the 96 fF flip
+bootstrap (design notes, section 7.6).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | main_tt | Ramp code error, typical corner (LSB) | at most 1.5 | 1 |  |  |  | schematic |
 | ramp_error | Ramp code error, 100 samples (LSB) | at most 1.5 | 1 | 1 | 1 | 1 | schematic |
-| ramp_error_20m | Ramp code error at 20 MS/s (stretch) (LSB) | at most 1.5 | 1 | 2 | 4 | 2 | schematic |
-| active_power | Analog power at 10 MS/s (mW) | at most 1.7 | 0.9324 |  |  |  | schematic |
-| wake_time | Wake-up to codes within 1 LSB (us) | at most 1.0 | 0.7125 | 0.7169 | 0.7166 | 0.7097 | schematic |
-| pd_current | Sleep current, clock running (uA) | at most 2.0 |  |  |  | 1.67 | schematic |
-| residue_error | Residue error 45 ns into amplification (%FS) | at most 0.3 | 0.066 | 0.1088 | 0.1632 | 0.1841 | schematic |
-| phase_margin | Differential loop phase margin (deg) | at least 60 | 87.11 | 93.58 | 90.51 | 85.97 | schematic |
-| cm_phase_margin | Common-mode loop phase margin (deg) | at least 60 | 80.23 | 84.6 | 81.91 | 80.93 | schematic |
-| boost_phase_margin | Cascode boost loop phase margin (deg) | at least 60 | 76.44 | 77.87 | 80.1 | 76.38 | schematic |
+| ramp_error_20m | Ramp code error at 20 MS/s (stretch) (LSB) | at most 1.5 | 2 | 6 | 5 | 2 | schematic |
+| active_power | Analog power at 10 MS/s (mW) | at most 1.7 | 0.9246 |  |  |  | schematic |
+| wake_time | Wake-up to codes within 1 LSB (us) | at most 1.0 | 0.7123 | 0.7165 | 0.7164 | 0.7097 | schematic |
+| pd_current | Sleep current, clock running (uA) | at most 2.0 |  |  |  | 1.675 | schematic |
+| residue_error | Residue error 45 ns into amplification (%FS) | at most 0.3 | 0.0753 | 0.1088 | 0.1821 | 0.1572 | schematic |
+| phase_margin | Differential loop phase margin (deg) | at least 60 | 87.54 | 91.02 | 90.27 | 86.16 | schematic |
+| cm_phase_margin | Common-mode loop phase margin (deg) | at least 60 | 80.81 | 86.17 | 82.73 | 81.19 | schematic |
+| boost_phase_margin | Cascode boost loop phase margin (deg) | at least 60 | 76.55 | 78.12 | 80.25 | 76.43 | schematic |
 | bias_startup | Bias start-up to 1% of final (us) | at most 1.0 | 0.1193 | 0.1394 | 0.1387 | 0.08522 | schematic |
 | model_agreement | Model against transistor codes on the ramp (LSB) | at most 1.0 | 1 | 1 | 1 | 1 | schematic |
-| sndr | SNDR near Nyquist at -0.5 dBFS, worst seed (dB) | at least 46 | 47.36 | 47.32 | 47.26 | 47.97 | schematic |
-| sndr_stretch | SNDR stretch, worst seed (dB) | at least 48.5 | 47.36 | 47.32 | 47.26 | 47.97 | schematic |
-| sndr_20m | SNDR at 20 MS/s (stretch), worst seed (dB) | at least 46 | 44.18 | 45.4 | 41.81 | 40 | schematic |
-| dnl | DNL from a code histogram, worst seed (LSB) | at most 0.5 | 0.6177 | 0.6924 | 0.7888 | 0.5808 | schematic |
-| inl | INL from a code histogram, worst seed (LSB) | at most 1.0 | 0.6811 | 0.8042 | 0.7922 | 0.7276 | schematic |
+| sndr | SNDR near Nyquist at -0.5 dBFS, worst seed (dB) | at least 46 | 48.03 | 48.47 | 48.11 | 47.65 | schematic |
+| sndr_stretch | SNDR stretch, worst seed (dB) | at least 48.5 | 48.03 | 48.47 | 48.11 | 47.65 | schematic |
+| sndr_20m | SNDR at 20 MS/s (stretch), worst seed (dB) | at least 46 | 43.44 | 45.94 | 43.12 | 39.3 | schematic |
+| dnl | DNL from a code histogram, worst seed (LSB) | at most 0.5 | 0.5335 | 0.6473 | 0.6608 | 0.5926 | schematic |
+| inl | INL from a code histogram, worst seed (LSB) | at most 1.0 | 0.8512 | 0.8371 | 0.8255 | 0.7036 | schematic |
 | missing_codes | Missing codes, worst seed (codes) | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | logic_bench | Logic bench failures (count) | at most 0 | 0 |  |  |  | configured |
 | logic_reset | Unknown outputs after reset (count) | at most 0 | 0 |  |  |  | configured |
@@ -94,9 +88,9 @@ the flash's outer thresholds) and the stretch rows, and these stand in
 
 The converter's residue bench (`benches/residue.sp`) steps its levels once
 in rising order, from -0.40 V to +0.40 V, with the stage driven by the
-converter's own phase generator, bias_split and ladder. Levels that
-alternate between the ends of the range read higher, as the drawn stage's
-residue rows of section 1.2 show.
+converter's own phase generator, bias_split and ladder, so each level
+follows its neighbour. Levels that alternate between the ends of the range
+can read higher, as the drawn stage's residue rows of section 1.2 show.
 
 The model's noise is not in these figures. Its block simulations have no
 .noise analysis yet, so SNDR holds quantisation, gain, level, threshold and
@@ -104,17 +98,20 @@ settling errors only, and the row stands in `signoff/pending`.
 
 ### 1.2 Drawn stage
 
-`signoff run signoff/stage.toml` signed the drawn stage off (SIGNOFF PASS).
-Its rows hold at the four sign-off corners and at the two corners of
-passives against transistors in `benches/crossing_corners.toml`: ss_cold_bcs
-(ss, 1.08 V, 0 C, bcs passives) and ff_hot_wcs (ff, 1.32 V, 100 C, wcs
-passives). In the residue benches the extracted stage, loaded by a second
-extracted stage, is the only cell, and the bench drives its phases,
-references, taps and bias through real source impedances. The residue row
-(`benches/stage_residue.sp`) steps its 13 levels once in rising order, so
-each level follows its neighbour. Levels that alternate between the ends of
-the range read higher, and `benches/stage_residue_ends.sp` holds eight such
-levels to the same limit. It also reads the least gate drive of the two flip
+`signoff run signoff/stage.toml` signed the drawn stage off (SIGNOFF PASS)
+in that run. Its rows hold at the four sign-off corners and at the two
+corners of passives against transistors in `benches/crossing_corners.toml`:
+ss_cold_bcs (ss, 1.08 V, 0 C, bcs passives) and ff_hot_wcs (ff, 1.32 V,
+100 C, wcs passives). In the residue benches the extracted stage, loaded by
+a second extracted stage, is the only cell, and the bench drives its phases,
+references, taps and bias through real source impedances.
+
+The residue row (`benches/stage_residue.sp`) steps its 13 levels once in
+rising order, so each level follows its neighbour, and its worst level at
+the slow corners is the first in the middle DAC state (-0.05 V).
+`benches/stage_residue_ends.sp` holds eight levels that alternate between
+the ends of the range to the same limit, and they read higher at four of
+the six corners. It also reads the least gate drive of the two flip
 switches, whose 0.79 V keeps them within 1.5 kohm at ss and 0 C. The
 threshold row runs `benches/stage_threshold.sp`, which searches both
 comparators of the extracted stage on the ladder to a 2 mV bracket.
@@ -144,40 +141,35 @@ The rows of the extracted stage read as below at each corner.
 passed, and the five misses (op-amp current, bootstrap stress, bias_split's
 output resistance, stage residue and offset with mismatch) stand in
 `signoff/pending` with their figures. The planted circuit fault (a
-quarter-size bootstrap capacitor on one flip switch) was caught by the
+quarter-area bootstrap capacitor on one flip switch) was caught by the
 in-loop switch row. The rows, the mismatch figures and the corner crossings
 are in `doc/verification.rst`.
 
 ### 1.4 Run time
 
-The whole of that `.ci/run` took 95 minutes on 8 cores and 664 CPU minutes,
-counted by `/usr/bin/time`, against the plan's 60 minutes. The build and the
-stage and block configurations took the first 10 minutes. The converter's
-configuration then ran alone: its eight ramps took the first 45 minutes on
-all 8 cores, and the 38 model runs and the other benches the remaining 40.
-The miss stands in `signoff/pending`. After it only `make model_check` ran
-on commit be5af52, in a clean clone and in a copy with the circuit fault's
-patch applied. The clean copy printed "model_check: every code present" and
-exited 0, and the planted one printed "model_check: 63 codes missing" and
-failed.
+The whole of that `.ci/run` took 87 minutes on 8 cores and 613 CPU minutes,
+counted by `/usr/bin/time`, against the plan's 60 minutes. The build, the
+measurement tests and the stage and block configurations took the first
+11 minutes. The converter's configuration then ran alone for 76 minutes:
+its eight ramps with the model runs on their instants took the first 46 on
+all 8 cores, the 32 other model runs and the other benches 22, and its two
+planted faults 9. The miss stands in `signoff/pending`.
 
 The table below gives the CPU minutes of each run, which every deck prints
 from the process's own account. It was generated by
 `python3 -m measure.results_table` from the same run. A 10 MHz ramp includes
-the model run on its instants for model_agreement. A model run costs 4.4 to
-5.4 CPU minutes, block simulations included, and 13.0 and 13.8 minutes at
-ss_hot with seed 1, whose block deck stops with 'timestep too small' at
-reltol 1e-3 and runs again at 1e-4 (design notes, section 9.11).
+the model run on its instants for model_agreement. A model run costs 3.8 to
+5.0 CPU minutes, block simulations included.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ramp | 49.2, 43.4 at 20 MHz | 50.3, 44.8 at 20 MHz | 48.2, 41.3 at 20 MHz | 48.1, 41.8 at 20 MHz |
-| wake | 6.9 | 7.2 | 6.9 | 6.7 |
-| pd |  |  |  | 1.0 |
-| residue | 4.3 | 4.3 | 3.8 | 3.9 |
-| loop | 4.4 | 4.4 | 2.8 | 2.6 |
+| ramp | 44.8, 37.6 at 20 MHz | 46.3, 39.1 at 20 MHz | 43.4, 37.0 at 20 MHz | 42.6, 36.8 at 20 MHz |
+| wake | 6.8 | 6.7 | 6.7 | 6.9 |
+| pd |  |  |  | 1.3 |
+| residue | 4.8 | 4.9 | 4.5 | 4.3 |
+| loop | 5.5 | 3.5 | 2.9 | 2.9 |
 | startup | 0.1 | 0.1 | 0.1 | 0.1 |
-| model | 4 runs of 4.8 to 5.0, 4 runs of 4.6 to 4.7 at 20 MHz | 4 runs of 5.2 to 5.4, 4 runs of 5.0 to 5.1 at 20 MHz | 4 runs of 4.9 to 13.8, 4 runs of 4.8 to 13.0 at 20 MHz | 4 runs of 4.4 to 4.7, 4 runs of 4.5 to 4.7 at 20 MHz |
+| model | 4 runs of 4.8 to 4.9, 4 runs of 4.1 to 4.3 at 20 MHz | 4 runs of 4.7 to 5.0, 4 runs of 4.3 to 4.5 at 20 MHz | 4 runs of 4.1 to 4.2, 4 runs of 4.6 to 4.8 at 20 MHz | 4 runs of 3.8 to 4.0, 4 runs of 4.5 to 4.6 at 20 MHz |
 
 The configurations took the CPU minutes below. The converter's figure
 counts its ngspice runs. Its faults check (the logic fault and one clean and
@@ -186,17 +178,17 @@ top.
 
 | Configuration | ngspice runs | CPU minutes |
 |---|---|---|
-| adc | 60 | 600 |
-| blocks | 72 | 32 |
-| stage | 8 | 21 |
+| adc | 60 | 532 |
+| blocks | 72 | 27 |
+| stage | 18 | 40 |
 
 ### 1.5 Converter at the crossings
 
 `make ramp_crossings` ran the 10 MHz ramp once, outside CI, at ss_cold_bcs
 and ff_hot_wcs on the circuits and layout of commit feb5295, with the
 extracted stage. Every code lay within 1 LSB of the ideal quantiser at both
-corners (limit 1.5 LSB), and from -0.40 V to -0.34 V at ss_cold_bcs, where
-the flip switch had nearly opened before, within 1 LSB too. The ramps took
+corners (limit 1.5 LSB), also from -0.40 V to -0.34 V at ss_cold_bcs, where
+the flip switch had nearly opened before. The ramps took
 41.5 and 41.7 CPU minutes, and analog power read 0.808 and 1.105 mW. Their
 model runs gave no figure (the settling fit of section 2.2 before its
 change, and a model binary that the target did not build). The model run
