@@ -14,13 +14,15 @@ DRIVE_COLUMNS = ["drive_p", "drive_n"]
 FULL_SCALE_PP = 0.8
 
 
-def amplification_rises(columns, first_clock, count):
+def amplification_rises(columns, first_clock, count, delay):
     """The first `count` rises of the amplifying phase after rising CLK edge
-    first_clock."""
+    first_clock, each of which is read `delay` later, within the record."""
     rises = crossings(columns["time"], columns["ph2"], midlevel(columns["ph2"]), rising=True)
     rises = rises[rises > clock_edge(columns, first_clock)][:count]
     if len(rises) < count:
         raise RecordError(f"{len(rises)} amplification phases in the window, {count} wanted")
+    if rises[-1] + delay > columns["time"][-1]:
+        raise RecordError("record ends before the last measuring instant")
     return rises
 
 
@@ -30,7 +32,7 @@ def residue_errors(columns, first_clock, count, delay):
     reference it sees. The first level is the one amplified after rising
     CLK edge number first_clock, counted from zero."""
     time = columns["time"]
-    rises = amplification_rises(columns, first_clock, count)
+    rises = amplification_rises(columns, first_clock, count, delay)
     samples = crossings(time, columns["ph1e"], midlevel(columns["ph1e"]), rising=False)
 
     # Decisions are judged against the full-swing phase, so a record whose
@@ -42,8 +44,6 @@ def residue_errors(columns, first_clock, count, delay):
         if len(taken) == 0:
             raise RecordError(f"no sampling instant before the amplification at {rise:g} s")
         at = rise + delay
-        if at > time[-1]:
-            raise RecordError("record ends before the last measuring instant")
         x = float(np.interp(taken[-1], time, columns["vin"]))
         level = int(np.interp(at, time, columns["dh"]) > logic_mid) + int(np.interp(at, time, columns["dl"]) > logic_mid) - 1
         ideal = 2.0 * x - level * float(np.interp(at, time, columns["vref"]))
@@ -55,13 +55,9 @@ def residue_errors(columns, first_clock, count, delay):
 def gate_drives(columns, first_clock, count, delay):
     """Least gate drive of the two flip switches, in volts, at each reading
     instant of residue_errors."""
-    time = columns["time"]
-    rises = amplification_rises(columns, first_clock, count)
-    at = rises + delay
-    if at[-1] > time[-1]:
-        raise RecordError("record ends before the last measuring instant")
+    at = amplification_rises(columns, first_clock, count, delay) + delay
     drives = np.minimum(columns["drive_p"], columns["drive_n"])
-    return np.interp(at, time, drives)
+    return np.interp(at, columns["time"], drives)
 
 
 def main(argv=None):
