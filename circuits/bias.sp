@@ -12,7 +12,7 @@
 * -----------------------------------------------------------------------------
 XPA1  SA   VBP  VDDA VDDA sg13_lv_pmos w=16u  l=0.6u  ng=4   ; load replica
 XPA2  VBP  VCP  SA   VDDA sg13_lv_pmos w=8u   l=0.3u  ng=2   ; cascode replica
-XRA   VBP  VCP  VSSA rppd w=0.5u l=32u b=0                   ; 17 kohm, load Vds 0.13 V at tt
+XRA   VBP  VCP  VSSA rppd w=0.5u l=41u b=0                   ; 21 kohm, load Vds 0.15 V with fast rppd at 100 C
 XRB   VCP  IIN  VSSA rppd w=1u   l=1u  b=0                   ; joins the input to the VCP line
 
 * -----------------------------------------------------------------------------

@@ -28,7 +28,7 @@ XC3   DN   GP1    LN   VDDA sg13_lv_pmos w=84u   l=0.5u  ng=21  ; low Vsg leaves
 XC4   DP   GP2    LP   VDDA sg13_lv_pmos w=84u   l=0.5u  ng=21  ; matched to XC3
 
 * loads, gates driven by the CMFB
-XL1   LN   LG     VDDA VDDA sg13_lv_pmos w=56u   l=0.6u  ng=14  ; near weak inversion, 0.13 V drop at tt
+XL1   LN   LG     VDDA VDDA sg13_lv_pmos w=56u   l=0.6u  ng=14  ; near weak inversion, 0.16 V drop at tt
 XL2   LP   LG     VDDA VDDA sg13_lv_pmos w=56u   l=0.6u  ng=14  ; matched to XL1
 XLU   LG   PDB    VDDA VDDA sg13_lv_pmos w=0.5u  l=0.13u ng=1   ; loads off in sleep
 

@@ -619,6 +619,29 @@ and the fix that was applied. Entries are grouped by block.
    The figures come from signoff sim of the stage benches at six corners
    and signoff run of the stage configuration, both on 2026-12-24.
 
+7.7 Bias margins with fast resistors at 100 C
+   At ss, 100 C and 1.08 V with bcs passives the extracted stage read
+   0.384 %FS with levels alternating between the ends of the range
+   (-3.07 mV at +0.40 V after -0.40 V), against 0.282 %FS at ss_hot. Only
+   the resistor corner differs. The op-amp's load and input-pair margins are
+   10 uA times the rppd resistors XRA and XRC of the bias block, and with
+   fast resistors at 100 C XRA reads 15.0 kohm against 18.3 kohm at wcs.
+   The load margin fell from 0.140 V to 0.116 V, so the loads sat deeper in
+   triode with the output at the top of its swing. Lengthening both
+   resistors by 22% gave 0.292 %FS. Lengthening XRC alone made it worse
+   (0.398 %FS at 44 um), so the input-pair margin is not the cause, and
+   XRC stays at 36 um. Lengthening XRA alone to 39, 42 and 45 um gave
+   0.283, 0.262 and 0.248 %FS. At 45 um the PMOS cascode ran short of
+   headroom at ss_hot and A0 at swing fell from 59.1 dB to 57.6 dB, under
+   its 58 dB budget. XRA is now 41 um (21 kohm at tt), which holds the load
+   margin at 0.147 V with fast resistors at 100 C. The residue with
+   alternating levels reads 0.268 %FS at ss_hot_bcs and 0.237 %FS at
+   ss_hot, and A0 at swing 58.5 dB at ss_hot. The stage residue with
+   mismatch at tt fell from 0.242 %FS to 0.124 %FS at its worst seed. The
+   figures come from signoff sim of the stage's residue benches on copies of
+   the extracted stage with the resistor lengths changed, and from signoff
+   run of the stage and block configurations, on 2026-12-24.
+
 8. Benches and measures
 -----------------------
 

@@ -336,3 +336,9 @@ that covers it, or the reason it is left to the circuit work that follows.
      - major
      - PD is held high while VDDA rises, as the README states.
      - none; a condition of use.
+   * - E14
+     - With fast resistors at 100 C the load margin of the op-amp fell to
+       0.116 V, and the drawn stage's residue erred by 0.38 %FS.
+     - critical
+     - XRA lengthened from 32 um to 41 um.
+     - signoff/stage.toml at seven corners.

@@ -371,6 +371,98 @@ switches, and the flip switch at 0.8 V at 333, 584, 600 and 383 ohm, where it
 had read up to 1285 ohm. The other rows were not run again for this change
 outside CI.
 
+2.5 Rows after the bias margin change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load-margin resistor XRA of the bias block grew from 32 um to 41 um
+(design notes, section 7.7). The table gives the rows that its bias reaches,
+from one run of ``signoff run signoff/blocks.toml -j 4`` on 2026-12-24 with
+that resistor, which took 23.3 CPU minutes. They replace the figures of
+sections 2.1 and 3.3 for these rows. A figure in bold misses its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 14 14 14 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - opamp_a0_swing
+     - >= 58 dB
+     - 67.7
+     - 65.9
+     - 58.5
+     - 64.7
+   * - opamp_beta_gbw
+     - >= 53 MHz
+     - 71.7
+     - 74.2
+     - 55.4
+     - 64.0
+   * - opamp_phase_margin
+     - >= 65 deg
+     - 84.2
+     - 85.4
+     - 85.2
+     - 83.4
+   * - opamp_cm_margin
+     - >= 65 deg
+     - 76.8
+     - 77.8
+     - 77.1
+     - 76.9
+   * - opamp_current
+     - <= 80 uA
+     - **81.3**
+     - 78.3
+     - 79.6
+     - **86.0**
+   * - bias_wake
+     - <= 150 ns
+     - 96.3
+     - 116.2
+     - 110.1
+     - 55.3
+
+The stage rows with mismatch at tt read as below over the same 8 samples as
+section 3.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 28 12 12
+
+   * - Figure
+     - Row, limit
+     - Mean
+     - Sigma
+   * - residue error less offset, worst
+     - stage_residue, <= 0.15 %FS
+     - 0.124
+     -
+   * - output offset, mean -+ 3 sigma
+     - stage_offset, within +-20 mV
+     - **-25.8, +24.7**
+     -
+   * - output offset (mV)
+     - stage_offset_mean, stage_offset_sigma
+     - -0.5
+     - 8.4
+   * - gain error (%)
+     - stage_gain_mean, stage_gain_sigma
+     - -0.102
+     - 0.065
+   * - DAC level error (%)
+     - stage_dac_mean, stage_dac_sigma
+     - -0.087
+     - 0.128
+
+The worst residue sample is still sample 2. A0 at swing at ss_hot fell from
+59.1 dB to 58.5 dB, because the larger load margin leaves the PMOS cascode
+less headroom with the output at 0.8 V.
+
 3. Mismatch
 -----------
 
@@ -969,6 +1061,82 @@ The larger boost raises the discharge cascode XMDC at the slow corners from
 there. Every figure stays below the 1.5 V that
 sg13_lv devices take, and none meets the plan's budget, as for the input
 switch.
+
+4.3 Op-amp and bias after the bias margin change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After XRA grew to 41 um (section 2.5), ``opamp_ac`` and ``bias_wake`` ran
+again at the seven corners with ``signoff sim benches/blocks/crossings.toml``
+and ``--samples 0``, on 2026-12-24. Their figures replace those of the
+tables above for these two benches. A figure in bold misses its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 9 9 9 9 9 9 9
+
+   * - Bench, figure
+     - Limit
+     - ss_cold_typ
+     - ss_hot_typ
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_wcs
+   * - opamp_ac, A0 at swing
+     - >= 58 dB
+     - 66.6
+     - 59.3
+     - 59.7
+     - 70.5
+     - 66.8
+     - 59.5
+     - 64.5
+   * - opamp_ac, beta x GBW
+     - >= 53 MHz
+     - 78.5
+     - 58.4
+     - 59.7
+     - 78.1
+     - 83.1
+     - 61.5
+     - 57.9
+   * - opamp_ac, phase margin
+     - >= 65 deg
+     - 84.9
+     - 84.9
+     - 84.1
+     - 83.7
+     - 84.6
+     - 84.7
+     - 83.9
+   * - opamp_ac, common-mode margin
+     - >= 65 deg
+     - 77.3
+     - 76.8
+     - 77.4
+     - 76.9
+     - 76.9
+     - 76.7
+     - 77.5
+   * - opamp_ac, current
+     - <= 80 uA
+     - 78.6
+     - 79.8
+     - **83.8**
+     - **82.9**
+     - 78.9
+     - **80.2**
+     - **86.2**
+   * - bias_wake, bias within 1 %
+     - <= 150 ns
+     - 116.4
+     - 110.0
+     - 71.9
+     - 67.9
+     - 109.2
+     - 110.2
+     - 56.0
 
 5. Not run
 ----------

@@ -278,7 +278,7 @@ BLOCKS = {
     "bias": ("VDDA VSSA IIN PD PDB VCMI VCN VCP VBP", {}, [
         ("XPA1",   "pmos", "SA VBP VDDA VDDA",       16.0, 0.6,  4),
         ("XPA2",   "pmos", "VBP VCP SA VDDA",        8.0,  0.3,  2),
-        ("XRA",    "rppd", "VBP VCP",                0.5,  32.0),
+        ("XRA",    "rppd", "VBP VCP",                0.5,  41.0),
         ("XRB",    "rppd", "VCP IIN",                1.0,  1.0),
         ("XPB1",   "pmos", "SB VBP VDDA VDDA",       16.0, 0.6,  4),
         ("XPB2",   "pmos", "VCMI VCP SB VDDA",       8.0,  0.3,  2),
