@@ -179,8 +179,8 @@ mismatch_ramp: $(CONVERTER)
 	    --out $(BUILD)/mismatch_ramp > $(BUILD)/mismatch_ramp.log 2>&1
 	$(call ramp_codes,mismatch_ramp,$(MISMATCH_RUNS))
 
-# ramp_crossings runs the ramp once at each corner of passives against
-# transistors at 10 MHz, the two side by side.
+# ramp_crossings runs the ramp once at 10 MHz at ss_cold_bcs and
+# ff_hot_wcs, the two side by side.
 CROSSING_RUNS = $(BUILD)/ramp_crossings/spec/ramp
 
 ramp_crossings: $(CONVERTER)

@@ -638,9 +638,10 @@ and the fix that was applied. Entries are grouped by block.
    alternating levels reads 0.268 %FS at ss_hot_bcs and 0.237 %FS at
    ss_hot, and A0 at swing 58.5 dB at ss_hot. The stage residue with
    mismatch at tt fell from 0.242 %FS to 0.124 %FS at its worst seed. The
-   figures come from signoff sim of the stage's residue benches on copies of
-   the extracted stage with the resistor lengths changed, and from signoff
-   run of the stage and block configurations, on 2026-12-24.
+   trial figures come from the decks of signoff sim of the stage's residue
+   benches, run again in ngspice on copies of the extracted stage with the
+   resistor lengths changed. The kept figures come from signoff run of the
+   stage and block configurations. All were run on 2026-12-24.
 
 8. Benches and measures
 -----------------------

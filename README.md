@@ -32,7 +32,7 @@ VREFP/N  -> [ladder] -> taps 0.50 V to 0.70 V -> comparators
 ## 1. Results
 
 Every figure in sections 1.1 to 1.4 comes from one run of `.ci/run` (which
-runs `make test`) in a clean clone of commit ca2673c with an empty HOME, on
+runs `make test`) in a clean clone of commit 37b02ec with an empty HOME, on
 2026-12-24, on a machine of 8 cores that it had to itself. It ran
 `signoff run` on the three configurations of `signoff/`, and exited 0. The
 converter benches of `signoff/adc.toml` simulate the extracted stage, with
@@ -53,7 +53,7 @@ every corner it holds, the worst of the four seeds for a model row. signoff
 names the source schematic because the blocks beside the stage are
 schematics; the stage inside every converter bench and every block
 simulation of the model is its extraction. Every row met its limit at every
-corner except DNL (0.53 to 0.66 LSB at the worst seed of each corner, from
+corner except DNL (0.53 to 0.65 LSB at the worst seed of each corner, from
 the flash's outer thresholds) and the stretch rows, and these stand in
 `signoff/pending`. The 20 MS/s rows read worse than with the 96 fF flip
 bootstrap (design notes, section 7.6).
@@ -63,20 +63,20 @@ bootstrap (design notes, section 7.6).
 | main_tt | Ramp code error, typical corner (LSB) | at most 1.5 | 1 |  |  |  | schematic |
 | ramp_error | Ramp code error, 100 samples (LSB) | at most 1.5 | 1 | 1 | 1 | 1 | schematic |
 | ramp_error_20m | Ramp code error at 20 MS/s (stretch) (LSB) | at most 1.5 | 2 | 6 | 5 | 2 | schematic |
-| active_power | Analog power at 10 MS/s (mW) | at most 1.7 | 0.9246 |  |  |  | schematic |
-| wake_time | Wake-up to codes within 1 LSB (us) | at most 1.0 | 0.7123 | 0.7165 | 0.7164 | 0.7097 | schematic |
+| active_power | Analog power at 10 MS/s (mW) | at most 1.7 | 0.9207 |  |  |  | schematic |
+| wake_time | Wake-up to codes within 1 LSB (us) | at most 1.0 | 0.7124 | 0.7166 | 0.7163 | 0.7095 | schematic |
 | pd_current | Sleep current, clock running (uA) | at most 2.0 |  |  |  | 1.675 | schematic |
-| residue_error | Residue error 45 ns into amplification (%FS) | at most 0.3 | 0.0753 | 0.1088 | 0.1821 | 0.1572 | schematic |
-| phase_margin | Differential loop phase margin (deg) | at least 60 | 87.54 | 91.02 | 90.27 | 86.16 | schematic |
-| cm_phase_margin | Common-mode loop phase margin (deg) | at least 60 | 80.81 | 86.17 | 82.73 | 81.19 | schematic |
-| boost_phase_margin | Cascode boost loop phase margin (deg) | at least 60 | 76.55 | 78.12 | 80.25 | 76.43 | schematic |
-| bias_startup | Bias start-up to 1% of final (us) | at most 1.0 | 0.1193 | 0.1394 | 0.1387 | 0.08522 | schematic |
+| residue_error | Residue error 45 ns into amplification (%FS) | at most 0.3 | 0.0677 | 0.0992 | 0.1694 | 0.1346 | schematic |
+| phase_margin | Differential loop phase margin (deg) | at least 60 | 86.52 | 90.38 | 89.02 | 84.49 | schematic |
+| cm_phase_margin | Common-mode loop phase margin (deg) | at least 60 | 79.87 | 85.85 | 81.52 | 80.01 | schematic |
+| boost_phase_margin | Cascode boost loop phase margin (deg) | at least 60 | 76.56 | 78.2 | 80.42 | 76.43 | schematic |
+| bias_startup | Bias start-up to 1% of final (us) | at most 1.0 | 0.1185 | 0.1444 | 0.1395 | 0.0832 | schematic |
 | model_agreement | Model against transistor codes on the ramp (LSB) | at most 1.0 | 1 | 1 | 1 | 1 | schematic |
-| sndr | SNDR near Nyquist at -0.5 dBFS, worst seed (dB) | at least 46 | 48.03 | 48.47 | 48.11 | 47.65 | schematic |
-| sndr_stretch | SNDR stretch, worst seed (dB) | at least 48.5 | 48.03 | 48.47 | 48.11 | 47.65 | schematic |
-| sndr_20m | SNDR at 20 MS/s (stretch), worst seed (dB) | at least 46 | 43.44 | 45.94 | 43.12 | 39.3 | schematic |
-| dnl | DNL from a code histogram, worst seed (LSB) | at most 0.5 | 0.5335 | 0.6473 | 0.6608 | 0.5926 | schematic |
-| inl | INL from a code histogram, worst seed (LSB) | at most 1.0 | 0.8512 | 0.8371 | 0.8255 | 0.7036 | schematic |
+| sndr | SNDR near Nyquist at -0.5 dBFS, worst seed (dB) | at least 46 | 48 | 48.02 | 47.9 | 48.14 | schematic |
+| sndr_stretch | SNDR stretch, worst seed (dB) | at least 48.5 | 48 | 48.02 | 47.9 | 48.14 | schematic |
+| sndr_20m | SNDR at 20 MS/s (stretch), worst seed (dB) | at least 46 | 45.65 | 46.94 | 45.79 | 42.48 | schematic |
+| dnl | DNL from a code histogram, worst seed (LSB) | at most 0.5 | 0.5294 | 0.6542 | 0.5315 | 0.5615 | schematic |
+| inl | INL from a code histogram, worst seed (LSB) | at most 1.0 | 0.8264 | 0.9688 | 0.7429 | 0.6481 | schematic |
 | missing_codes | Missing codes, worst seed (codes) | at most 0 | 0 | 0 | 0 | 0 | schematic |
 | logic_bench | Logic bench failures (count) | at most 0 | 0 |  |  |  | configured |
 | logic_reset | Unknown outputs after reset (count) | at most 0 | 0 |  |  |  | configured |
@@ -99,20 +99,21 @@ settling errors only, and the row stands in `signoff/pending`.
 ### 1.2 Drawn stage
 
 `signoff run signoff/stage.toml` signed the drawn stage off (SIGNOFF PASS)
-in that run. Its rows hold at the four sign-off corners and at the two
+in that run. Its rows hold at the four sign-off corners and at the three
 corners of passives against transistors in `benches/crossing_corners.toml`:
-ss_cold_bcs (ss, 1.08 V, 0 C, bcs passives) and ff_hot_wcs (ff, 1.32 V,
-100 C, wcs passives). In the residue benches the extracted stage, loaded by
+ss_cold_bcs (ss, 1.08 V, 0 C, bcs passives), ss_hot_bcs (ss, 1.08 V, 100 C,
+bcs passives) and ff_hot_wcs (ff, 1.32 V, 100 C, wcs passives). In the
+residue benches the extracted stage, loaded by
 a second extracted stage, is the only cell, and the bench drives its phases,
 references, taps and bias through real source impedances.
 
 The residue row (`benches/stage_residue.sp`) steps its 13 levels once in
 rising order, so each level follows its neighbour, and its worst level at
-the slow corners is the first in the middle DAC state (-0.05 V).
-`benches/stage_residue_ends.sp` holds eight levels that alternate between
-the ends of the range to the same limit, and they read higher at four of
-the six corners. It also reads the least gate drive of the two flip
-switches, whose 0.79 V keeps them within 1.5 kohm at ss and 0 C. The
+ss_cold, ss_cold_bcs and ss_hot_bcs is the first in the middle DAC state
+(-0.05 V). `benches/stage_residue_ends.sp` holds eight levels that
+alternate between the ends of the range to the same limit, and they read
+higher at six of the seven corners. It also reads the least gate drive of
+the two flip switches, whose 0.79 V keeps them within 1.5 kohm at ss and 0 C. The
 threshold row runs `benches/stage_threshold.sp`, which searches both
 comparators of the extracted stage on the ladder to a 2 mV bracket.
 
@@ -122,24 +123,24 @@ The first table gives the checks of the layout.
 |---|---|
 | DRC, kit's KLayout deck | no violation |
 | LVS, Magic and Netgen | 266 devices and 24 ports match |
-| area | 53,137 um2 |
-| extracted wiring | 3,608 fF, capacitance only |
+| area | 52,257 um2 |
+| extracted wiring | 3,598 fF, capacitance only |
 | planted layout fault (a Cf unit on the Cs plate) | caught by LVS |
 
 The rows of the extracted stage read as below at each corner.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | ff_hot_wcs |
-|---|---|---|---|---|---|---|---|
-| residue error at 45 ns, levels in rising order (%FS) | at most 0.3 | 0.0677 | 0.1158 | 0.1896 | 0.1285 | 0.2284 | 0.1058 |
-| residue error at 45 ns, levels alternating between the range ends (%FS) | at most 0.3 | 0.1134 | 0.1130 | 0.2820 | 0.2218 | 0.1367 | 0.1671 |
-| least gate drive of the flip switches (V) | at least 0.79 | 0.939 | 0.852 | 0.857 | 1.017 | 0.813 | 1.060 |
-| threshold error against +-Vr/4 (mV) | at most 35 | 21.0 | 19.0 | 22.9 | 25.0 | 19.0 | 25.0 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ss_cold_bcs | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|---|
+| residue error at 45 ns, levels in rising order (%FS) | at most 0.3 | 0.0595 | 0.1036 | 0.1667 | 0.1051 | 0.1787 | 0.1866 | 0.0951 |
+| residue error at 45 ns, levels alternating between the range ends (%FS) | at most 0.3 | 0.0993 | 0.1064 | 0.2372 | 0.1766 | 0.1134 | 0.2681 | 0.1460 |
+| least gate drive of the flip switches (V) | at least 0.79 | 0.939 | 0.852 | 0.857 | 1.017 | 0.812 | 0.818 | 1.060 |
+| threshold error against +-Vr/4 (mV) | at most 35 | 21.0 | 19.0 | 22.9 | 25.0 | 19.0 | 22.9 | 25.0 |
 
 ### 1.3 Blocks
 
-`signoff run signoff/blocks.toml` ended SIGNOFF OPEN: 24 of its 29 block rows
-passed, and the five misses (op-amp current, bootstrap stress, bias_split's
-output resistance, stage residue and offset with mismatch) stand in
+`signoff run signoff/blocks.toml` ended SIGNOFF OPEN: 25 of its 29 block rows
+passed, and the four misses (op-amp current, bootstrap stress, bias_split's
+output resistance, stage offset with mismatch) stand in
 `signoff/pending` with their figures. The planted circuit fault (a
 quarter-area bootstrap capacitor on one flip switch) was caught by the
 in-loop switch row. The rows, the mismatch figures and the corner crossings
@@ -147,29 +148,32 @@ are in `doc/verification.rst`.
 
 ### 1.4 Run time
 
-The whole of that `.ci/run` took 87 minutes on 8 cores and 613 CPU minutes,
+The whole of that `.ci/run` took 100 minutes on 8 cores and 681 CPU minutes,
 counted by `/usr/bin/time`, against the plan's 60 minutes. The build, the
 measurement tests and the stage and block configurations took the first
-11 minutes. The converter's configuration then ran alone for 76 minutes:
-its eight ramps with the model runs on their instants took the first 46 on
-all 8 cores, the 32 other model runs and the other benches 22, and its two
-planted faults 9. The miss stands in `signoff/pending`.
+14 minutes. The converter's configuration then ran alone for 86 minutes:
+its eight ramps with the model runs on their instants took the first 47 on
+all 8 cores, the 32 other model runs and the other benches 29, and its two
+planted faults 10. Against the run of ca2673c, the stage configuration
+gained the corner ss_hot_bcs (three runs), the ramps took 8 to 13% more CPU
+time, and the loop bench at ss_cold took 9.7 CPU minutes against 3.5. The
+miss stands in `signoff/pending`.
 
 The table below gives the CPU minutes of each run, which every deck prints
 from the process's own account. It was generated by
 `python3 -m measure.results_table` from the same run. A 10 MHz ramp includes
-the model run on its instants for model_agreement. A model run costs 3.8 to
-5.0 CPU minutes, block simulations included.
+the model run on its instants for model_agreement. A model run costs 3.9 to
+5.6 CPU minutes, block simulations included.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ramp | 44.8, 37.6 at 20 MHz | 46.3, 39.1 at 20 MHz | 43.4, 37.0 at 20 MHz | 42.6, 36.8 at 20 MHz |
-| wake | 6.8 | 6.7 | 6.7 | 6.9 |
-| pd |  |  |  | 1.3 |
-| residue | 4.8 | 4.9 | 4.5 | 4.3 |
-| loop | 5.5 | 3.5 | 2.9 | 2.9 |
+| ramp | 49.1, 42.5 at 20 MHz | 51.8, 44.0 at 20 MHz | 48.3, 39.8 at 20 MHz | 47.7, 40.5 at 20 MHz |
+| wake | 7.4 | 7.7 | 7.1 | 6.9 |
+| pd |  |  |  | 1.2 |
+| residue | 4.4 | 4.6 | 4.0 | 3.9 |
+| loop | 3.1 | 9.7 | 3.2 | 2.8 |
 | startup | 0.1 | 0.1 | 0.1 | 0.1 |
-| model | 4 runs of 4.8 to 4.9, 4 runs of 4.1 to 4.3 at 20 MHz | 4 runs of 4.7 to 5.0, 4 runs of 4.3 to 4.5 at 20 MHz | 4 runs of 4.1 to 4.2, 4 runs of 4.6 to 4.8 at 20 MHz | 4 runs of 3.8 to 4.0, 4 runs of 4.5 to 4.6 at 20 MHz |
+| model | 4 runs of 4.8 to 5.1, 4 runs of 5.0 to 5.5 at 20 MHz | 4 runs of 5.0 to 5.2, 4 runs of 5.4 to 5.6 at 20 MHz | 4 runs of 4.6 to 4.9, 4 runs of 4.8 to 4.9 at 20 MHz | 4 runs of 4.8 to 5.1, 4 runs of 3.9 to 4.7 at 20 MHz |
 
 The configurations took the CPU minutes below. The converter's figure
 counts its ngspice runs. Its faults check (the logic fault and one clean and
@@ -178,9 +182,9 @@ top.
 
 | Configuration | ngspice runs | CPU minutes |
 |---|---|---|
-| adc | 60 | 532 |
+| adc | 60 | 589 |
 | blocks | 72 | 27 |
-| stage | 18 | 40 |
+| stage | 21 | 48 |
 
 ### 1.5 Converter at the crossings
 
@@ -193,7 +197,9 @@ the flip switch had nearly opened before. The ramps took
 model runs gave no figure (the settling fit of section 2.2 before its
 change, and a model binary that the target did not build). The model run
 afterwards on the same block simulations, with the fit of section 2.2,
-agreed with the transistor codes within 1 LSB at both corners.
+agreed with the transistor codes within 1 LSB at both corners. These ramps
+predate the longer load-margin resistor of the bias block (design notes,
+section 7.7), and no converter ramp has run at ss_hot_bcs.
 
 ## 2. Blocks
 
@@ -291,7 +297,7 @@ commands that run one say so before they start.
 | `make speed` | benchmark: a 28-cycle slice of the ramp deck at tt, printing CPU seconds a clock cycle, timepoints, iterations and the share of device load |
 | `make speed_check` | a 20-sample slice at tt and ss_hot with the deck's settings and at reltol 1e-4, comparing every stage's residue |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
-| `make ramp_crossings` | the 10 MHz ramp at the two corners of passives against transistors (`benches/crossing_corners.toml`), two runs side by side, about an hour |
+| `make ramp_crossings` | the 10 MHz ramp at ss_cold_bcs and ff_hot_wcs (`benches/crossing_corners.toml`), two runs side by side, about an hour |
 | `make mismatch_ramp` | the tt ramp without mismatch and with two fixed mismatch seeds, three ramps of about an hour of CPU each, about two hours on two cores, printing each run's figures |
 | `make layout` | builds `build/gds/stage.gds` and the layout pictures |
 | `make model CORNER=ss_hot SEED=1` | the model's block simulations and one model run for each mismatch seed from 1 to SEED (seeds 1 and 2 for SEED=1, no mismatch for SEED=0), about 4 CPU minutes each, printing the figures and every parameter of seed SEED |
